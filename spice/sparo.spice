@@ -1,0 +1,37 @@
+* Sparo top level
+.include sparo_pins.spice
+.include sparo_phases.spice
+.include sparo_bias.spice
+.include sparo_core.spice
+.include sparo_ota.spice
+.include sparo_scnet.spice
+
+.subckt sparo vdd vss en clk ptat_code2 ptat_code1 ptat_code0 ctat_code2 ctat_code1 ctat_code0
++ value_code5 value_code4 value_code3 value_code2 value_code1 value_code0 vref ready
+
+* Pins, header and sequencer drivers
+xpins vdd vdd_gated vss en clk ptat_code2 ptat_code1 ptat_code0 ctat_code2 ctat_code1 ctat_code0
++ value_code5 value_code4 value_code3 value_code2 value_code1 value_code0 en_hv clk_buf reset_n
++ seq_kick seq_boost seq_core_on seq_sample seq_hold seq_ready kick boost core_on sample hold ready
++ ptat_sel2 ptat_sel1 ptat_sel0 ctat_sel2 ctat_sel1 ctat_sel0
++ value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0 p1 p1e p2 ph leg_on sparo_pins
+
+* Phase generator
+xphases vdd_gated vss sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
+
+* Analog core
+xbias vdd vss en_hv kick pbias pcasc sparo_bias
+xcore vdd vss en_hv leg_on pbias pcasc core_a core_b sparo_core
+xota vdd vss en_hv boost pbias pcasc x out sparo_ota
+xscnet vss core_a core_b x out vref p1 p1e p1eb p2 ph ptat_sel2 ptat_sel1 ptat_sel0
++ ctat_sel2 ctat_sel1 ctat_sel0 value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0 sparo_scnet
+
+* Estimated wire loads on the long nets
+xwire_pbias pbias vdd cap_cmim w=3.6u l=3.6u $ about 20 fF of routing to core and OTA
+xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u $ about 20 fF of routing to core and OTA
+xwire_core_a core_a vss cap_cmim w=2.5u l=2.5u $ about 10 fF between core and arrays
+xwire_core_b core_b vss cap_cmim w=2.5u l=2.5u $ about 10 fF between core and arrays
+
+* Wake-up sequencer
+SEQUENCER_LINES
+.ends sparo

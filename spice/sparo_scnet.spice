@@ -1,0 +1,78 @@
+* Sparo capacitor network
+.subckt sparo_scnet vss core_a core_b x out vref p1 p1e p1eb p2 ph
++ ptat_sel2 ptat_sel1 ptat_sel0 ctat_sel2 ctat_sel1 ctat_sel0
++ value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0
+
+* Unit cell Cu is a 1.14 um square (2.132 fF). Every other cell is a square whose area and edge
+* together give the wanted multiple of Cu, so the arrays keep their ratios before layout.
+
+* C1, PTAT array: 653.4 fF fixed, then 10, 20 and 40 Cu
+xc1_fixed x n1 cap_cmim w=20.818u l=20.818u $ 728 fF at mid code less 3.5 steps
+xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 20 uV/K step
+xc1_bit1 x n1_b1 cap_cmim w=5.278u l=5.278u $ 20 Cu
+xc1_bit2 x n1_b2 cap_cmim w=7.487u l=7.487u $ 40 Cu
+
+* C2, CTAT array: 170.1 fF fixed, then 2, 4 and 8 Cu
+xc2_fixed x n2 cap_cmim w=10.595u l=10.595u $ 185 fF at mid code less 3.5 steps
+xc2_bit0 x n2_b0 cap_cmim w=1.633u l=1.633u $ 2 Cu, 15 uV/K step
+xc2_bit1 x n2_b1 cap_cmim w=2.332u l=2.332u $ 4 Cu
+xc2_bit2 x n2_b2 cap_cmim w=3.319u l=3.319u $ 8 Cu
+
+* C3, value array: 265 fF fixed, then 1 to 32 Cu
+xc3_fixed x n3 cap_cmim w=13.238u l=13.238u $ 265 fF, the value at code 0
+xc3_bit0 x n3_b0 cap_cmim w=1.14u l=1.14u $ 1 Cu, 0.64 % of Vref
+xc3_bit1 x n3_b1 cap_cmim w=1.633u l=1.633u $ 2 Cu
+xc3_bit2 x n3_b2 cap_cmim w=2.332u l=2.332u $ 4 Cu
+xc3_bit3 x n3_b3 cap_cmim w=3.319u l=3.319u $ 8 Cu
+xc3_bit4 x n3_b4 cap_cmim w=4.716u l=4.716u $ 16 Cu
+xc3_bit5 x n3_b5 cap_cmim w=6.691u l=6.691u $ 32 Cu
+
+* Code switches on the bottom plates
+* A bit that is off leaves its bottom plate floating, so its charge cannot change between phases.
+xsw_c1_b0 n1_b0 ptat_sel0 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 series switches still settle in ns
+xsw_c1_b1 n1_b1 ptat_sel1 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 0
+xsw_c1_b2 n1_b2 ptat_sel2 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 0
+xsw_c2_b0 n2_b0 ctat_sel0 n2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small caps, small switch
+xsw_c2_b1 n2_b1 ctat_sel1 n2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
+xsw_c2_b2 n2_b2 ctat_sel2 n2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
+xsw_c3_b0 n3_b0 value_sel0 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small caps, small switch
+xsw_c3_b1 n3_b1 value_sel1 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
+xsw_c3_b2 n3_b2 value_sel2 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
+xsw_c3_b3 n3_b3 value_sel3 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
+xsw_c3_b4 n3_b4 value_sel4 n3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ larger bits, wider switch
+xsw_c3_b5 n3_b5 value_sel5 n3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 4
+
+* Sample phase: C1 and C2 on core A, C3 reset to ground
+xsw_c1_a n1 p1 core_a vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.8 pF settles in a few ns
+xsw_c2_a n2 p1 core_a vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ C2 is a quarter of C1
+xsw_c3_reset n3 p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ C3 reset, far from X
+
+* Transfer and hold phases: C1 on core B, C2 to ground, C3 in feedback
+xsw_c1_b n1 p2 core_b vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the p1 switch of C1
+xsw_c2_gnd n2 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the p1 switch of C2
+xsw_c3_fb n3 p2 out vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries the frame's 132 fC
+
+* Auto-zero at X, with its half-size dummy
+* The X switch opens first (p1e), so only its own charge reaches X. The dummy takes back the half that
+* flows to X. Long channels keep the leakage of the open switch low at the hot corner.
+xsw_az x p1e out vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ low leakage into X in the hold phase
+xsw_az_dummy x p1eb x vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ half width absorbs the injected half
+
+* Hold switch
+xsw_hold out ph vref vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 30 pF charges through it, 2 kohm is enough
+
+* Hold capacitor, six cells of 5 pF (Mim.g allows 5625 um2 a cell)
+xc_hold0 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+xc_hold1 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+xc_hold2 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+xc_hold3 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+xc_hold4 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+xc_hold5 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
+
+* Estimated wire loads
+xwire_x x vss cap_cmim w=3.6u l=3.6u $ about 20 fF on the X node
+xwire_n1 n1 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C1 bottom plate
+xwire_n2 n2 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C2 bottom plate
+xwire_n3 n3 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C3 bottom plate
+xwire_out out vss cap_cmim w=3.6u l=3.6u $ about 20 fF on the OTA output
+.ends sparo_scnet
