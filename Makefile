@@ -2,8 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON   ?= python3
 
-.PHONY: all rtl gates clean
+.PHONY: all rtl gates gates-check test sim-main signoff clean
 
 all: rtl gates
 
@@ -20,6 +21,27 @@ gates: spice/sparo_seq_gates.spice
 spice/sparo_seq_gates.spice: rtl/sparo_seq.sv synth/sparo_seq.tcl
 	@mkdir -p build/synth
 	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
+
+# Check that the committed gate netlist is what the generator writes
+gates-check:
+	@mkdir -p build/synth
+	cp spice/sparo_seq_gates.spice build/synth/committed.spice
+	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
+	cmp spice/sparo_seq_gates.spice build/synth/committed.spice || \
+	    { cp build/synth/committed.spice spice/sparo_seq_gates.spice; \
+	      echo "spice/sparo_seq_gates.spice differs from what make gates writes"; exit 1; }
+
+# Unit tests of the project's own measurements
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# Main testbench at the typical corner
+sim-main: rtl
+	signoff sim signoff/sparo.toml main --corner tt
+
+# Whole sign-off
+signoff: rtl
+	signoff run signoff/sparo.toml
 
 clean:
 	rm -rf build

@@ -33,5 +33,14 @@ xwire_core_a core_a vss cap_cmim w=2.5u l=2.5u $ about 10 fF between core and ar
 xwire_core_b core_b vss cap_cmim w=2.5u l=2.5u $ about 10 fF between core and arrays
 
 * Wake-up sequencer
-SEQUENCER_LINES
+* Sequencer bridges use half of vdd as their threshold and drive full vdd, which the drivers in
+* sparo_pins buffer onto vdd_gated. The d_cosim model draws no supply current, so the current benches
+* add the gate-level netlist of the same logic on vdd_gated.
+aseq_in [reset_n clk_buf] [reset_n_d clk_d] sparo_seq_in
+aseq [reset_n_d clk_d] [kick_d boost_d core_on_d sample_d hold_d ready_d] sparo_seq_model
+aseq_out [kick_d boost_d core_on_d sample_d hold_d ready_d]
++ [seq_kick seq_boost seq_core_on seq_sample seq_hold seq_ready] sparo_seq_out
+.model sparo_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model sparo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sparo_seq.vvp"]
+.model sparo_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 .ends sparo

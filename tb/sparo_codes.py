@@ -1,0 +1,119 @@
+"""Sparo trim codes and drift figure."""
+
+import math
+
+# Capacitor arrays, in fF
+# The values follow spice/sparo_scnet.spice, whose cells are sized as multiples of the unit cell.
+UNIT_FF = 2.132
+C1_FIXED_FF = 653.4
+C1_STEP_FF = 10 * UNIT_FF
+C2_FIXED_FF = 170.1
+C2_STEP_FF = 2 * UNIT_FF
+C3_FIXED_FF = 265.0
+C3_STEP_FF = UNIT_FF
+
+PTAT_MAX = 7
+CTAT_MAX = 7
+VALUE_MAX = 63
+PTAT_MID = 3.5
+CTAT_MID = 3.5
+
+TARGET_VREF = 0.400
+
+
+def capacitances(ptat_code, ctat_code, value_code):
+    """Return C1, C2 and C3 in fF for three (possibly real-valued) codes."""
+    return (C1_FIXED_FF + C1_STEP_FF * ptat_code,
+            C2_FIXED_FF + C2_STEP_FF * ctat_code,
+            C3_FIXED_FF + C3_STEP_FF * value_code)
+
+
+def equation_vref(vgs_a, vgs_b, ptat_code, ctat_code, value_code):
+    """Vref of the charge-transfer equation, in the unit of the gate-source voltages."""
+    c1, c2, c3 = capacitances(ptat_code, ctat_code, value_code)
+    return (c1 * (vgs_a - vgs_b) + c2 * vgs_a) / c3
+
+
+def _finite(name, value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _clamp_round(value, top):
+    return int(min(max(round(value), 0), top))
+
+
+def ideal_codes(cold, hot, codes_run, target=TARGET_VREF):
+    """Compute the ideal codes from two temperature points.
+
+    cold and hot are dicts with temp, vgs_a, vgs_b and vref, read with the codes codes_run
+    (ptat, ctat, value). Returns the real-valued codes and the integer codes to apply.
+    """
+    for point in (cold, hot):
+        for key in ("temp", "vgs_a", "vgs_b", "vref"):
+            if key not in point:
+                raise ValueError(f"point lacks {key}")
+            _finite(key, point[key])
+    span = hot["temp"] - cold["temp"]
+    if span <= 0:
+        raise ValueError("the hot point must be hotter than the cold one")
+
+    # Slopes of the two voltages that the arrays weigh
+    slope_ptat = ((hot["vgs_a"] - hot["vgs_b"]) - (cold["vgs_a"] - cold["vgs_b"])) / span
+    slope_ctat = (hot["vgs_a"] - cold["vgs_a"]) / span
+    if slope_ptat <= 0 or slope_ctat >= 0:
+        raise ValueError(f"slopes have the wrong sign: ptat {slope_ptat}, ctat {slope_ctat}")
+
+    # Coarse code with the fine array at mid range, then the fine code
+    c2_mid = C2_FIXED_FF + C2_STEP_FF * CTAT_MID
+    ptat_real = (-c2_mid * slope_ctat / slope_ptat - C1_FIXED_FF) / C1_STEP_FF
+    ptat = _clamp_round(ptat_real, PTAT_MAX)
+    c1 = C1_FIXED_FF + C1_STEP_FF * ptat
+    ctat_real = (-c1 * slope_ptat / slope_ctat - C2_FIXED_FF) / C2_STEP_FF
+    ctat = _clamp_round(ctat_real, CTAT_MAX)
+
+    # Scale the equation by what the circuit gave, then size C3 for the target
+    gains = [point["vref"] / equation_vref(point["vgs_a"], point["vgs_b"], *codes_run)
+             for point in (cold, hot)]
+    gain = sum(gains) / len(gains)
+    vgs_a = (cold["vgs_a"] + hot["vgs_a"]) / 2
+    vgs_b = (cold["vgs_b"] + hot["vgs_b"]) / 2
+    c2 = C2_FIXED_FF + C2_STEP_FF * ctat
+    c3 = gain * (c1 * (vgs_a - vgs_b) + c2 * vgs_a) / target
+    value_real = (c3 - C3_FIXED_FF) / C3_STEP_FF
+    value = _clamp_round(value_real, VALUE_MAX)
+
+    return {
+        "ptat_real": ptat_real, "ctat_real": ctat_real, "value_real": value_real,
+        "ptat": ptat, "ctat": ctat, "value": value, "gain": gain,
+    }
+
+
+def predicted_vref(point, codes_run, codes_new):
+    """Scale a reading taken with codes_run to what codes_new should give."""
+    old = equation_vref(point["vgs_a"], point["vgs_b"], *codes_run)
+    new = equation_vref(point["vgs_a"], point["vgs_b"], *codes_new)
+    return point["vref"] * new / old
+
+
+def trim_margin(codes):
+    """Least distance of the real-valued codes from the ends of their ranges, in LSB."""
+    distances = []
+    for key, top in (("ptat_real", PTAT_MAX), ("ctat_real", CTAT_MAX), ("value_real", VALUE_MAX)):
+        value = _finite(key, codes[key])
+        distances.extend([value, top - value])
+    return min(distances)
+
+
+def box_tc_ppm(temps, vrefs):
+    """Box-method drift: the spread of Vref over the span, per degree, against its mean."""
+    if len(temps) != len(vrefs) or len(temps) < 2:
+        raise ValueError("need at least two temperatures, each with one Vref")
+    temps = [_finite("temp", t) for t in temps]
+    vrefs = [_finite("vref", v) for v in vrefs]
+    span = max(temps) - min(temps)
+    mean = sum(vrefs) / len(vrefs)
+    if span <= 0 or mean <= 0:
+        raise ValueError("temperature span and mean Vref must be positive")
+    return 1e6 * (max(vrefs) - min(vrefs)) / (mean * span)

@@ -1,0 +1,156 @@
+"""Sparo whole-circuit points for command benches."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Frame timing of the point decks
+# The ph edge that ends frame 2 is the third one after wake-up, at about 52 us.
+FRAME_END_FALL = 3
+STOP_TIME = "56u"
+
+POINT_DECK = """Sparo whole-circuit point
+.include {header}
+.include {netlist}
+.include {top}
+.include {drive}
+.param ptat_code={ptat}
+.param ctat_code={ctat}
+.param value_code={value}
+
+vsupply vdd 0 {{vdd}}
+
+* Preset the hold and X so that frame 2 ends settled
+.ic v(vref)={vref_preset} v(xdut.x)={x_preset}
+.csparam vhalf={{vdd/2}}
+
+.control
+set num_threads=1
+save v(vref) v(xdut.ph) v(xdut.p1) v(xdut.core_a) v(xdut.core_b)
+tran 5n {stop} uic
+
+* Read Vref where ph falls, and the core where p1 falls, in frame 2
+meas tran vref_end find v(vref) when v(xdut.ph)=$&vhalf fall={fall}
+meas tran p1_end when v(xdut.p1)=$&vhalf fall={fall}
+let t_core = p1_end - 10n
+meas tran vgs_a find v(xdut.core_a) at=$&t_core
+meas tran vgs_b find v(xdut.core_b) at=$&t_core
+print vref_end vgs_a vgs_b
+.endc
+.end
+"""
+
+
+def environment():
+    """Return the sign-off settings that a command bench is given, failing on any missing."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not run by signoff, missing " + " ".join(missing))
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(settings[name]).is_file():
+            raise RuntimeError(f"{name} names no file: {settings[name]}")
+    return settings
+
+
+def header_at(header_text, temp):
+    """Return the sign-off header with its one .temp line set to temp."""
+    lines = header_text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise ValueError(f"the header has {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
+    return "\n".join(lines) + "\n"
+
+
+def top_level(text, root):
+    """Return the top level without its block includes, with $ROOT set."""
+    kept = [line for line in text.splitlines() if not line.strip().lower().startswith(".include")]
+    if not any(line.strip().lower().startswith(".subckt sparo ") for line in kept):
+        raise ValueError("the top level holds no subcircuit sparo")
+    return "\n".join(kept).replace("$ROOT", str(root)) + "\n"
+
+
+def parse_figures(log_text, names):
+    """Return the named figures printed as 'name = number'; every one must be there."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise ValueError(f"unparsed figure line: {line.strip()}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("figures missing from the log: " + " ".join(missing))
+    return found
+
+
+def prepare(settings, folder):
+    """Write the files that every point of a run shares into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise RuntimeError(f"no kit .spiceinit at {spiceinit}")
+    vvp = ROOT / "build/rtl/sparo_seq.vvp"
+    if not vvp.is_file():
+        raise RuntimeError(f"the sequencer is not built: {vvp} (run make rtl)")
+    top = folder / "sparo_top.spice"
+    top.write_text(top_level((ROOT / "spice/sparo.spice").read_text(), ROOT))
+    return spiceinit, top
+
+
+def run_points(settings, folder, points):
+    """Run every point as its own single-thread ngspice process and return their figures.
+
+    points is a list of dicts with name, temp, codes (ptat, ctat, value) and vref_preset.
+    """
+    spiceinit, top = prepare(settings, folder)
+    header_text = pathlib.Path(settings["SIGNOFF_HEADER"]).read_text()
+    processes = []
+    for point in points:
+        point_folder = folder / point["name"]
+        point_folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(spiceinit, point_folder / ".spiceinit")
+        header = point_folder / "header.spice"
+        header.write_text(header_at(header_text, point["temp"]))
+        ptat, ctat, value = point["codes"]
+        deck = point_folder / "point.spice"
+        deck.write_text(POINT_DECK.format(
+            header=header, netlist=settings["SIGNOFF_NETLIST"], top=top, drive=ROOT / "tb/drive.spice",
+            ptat=ptat, ctat=ctat, value=value, vref_preset=f"{point['vref_preset']:.4f}",
+            x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, fall=FRAME_END_FALL))
+        log = open(point_folder / "point.log", "w")
+        environment_vars = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        print(f"start {point['name']} at {point['temp']:g} C, codes {ptat} {ctat} {value}", flush=True)
+        process = subprocess.Popen(["ngspice", "-b", "point.spice"], cwd=point_folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment_vars)
+        processes.append((point, process, log))
+
+    results = []
+    failures = []
+    for point, process, log in processes:
+        code = process.wait()
+        log.close()
+        text = (folder / point["name"] / "point.log").read_text(errors="replace")
+        if code != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+            failures.append(f"{point['name']}: ngspice ended with {code}")
+            continue
+        try:
+            figures = parse_figures(text, ("vref_end", "vgs_a", "vgs_b"))
+        except ValueError as error:
+            failures.append(f"{point['name']}: {error}")
+            continue
+        print(f"done {point['name']}: vref {1000 * figures['vref_end']:.3f} mV", flush=True)
+        results.append({"temp": point["temp"], "vref": figures["vref_end"],
+                        "vgs_a": figures["vgs_a"], "vgs_b": figures["vgs_b"]})
+    if failures:
+        raise RuntimeError("; ".join(failures))
+    return results

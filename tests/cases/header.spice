@@ -1,0 +1,6 @@
+* tt
+.lib cornerMOSlv.lib mos_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param vdrive=1.2

@@ -1,0 +1,62 @@
+"""Tests of the point plumbing of the command benches."""
+
+import pathlib
+
+import pytest
+
+import sparo_points
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+NAMES = ("vref_end", "vgs_a", "vgs_b")
+
+
+def test_figures_read_from_log():
+    figures = sparo_points.parse_figures((CASES / "point_ok.log").read_text(), NAMES)
+    assert figures == {"vref_end": pytest.approx(0.4012345), "vgs_a": pytest.approx(0.3312),
+                       "vgs_b": pytest.approx(0.2803)}
+
+
+def test_failed_measurement_fails():
+    with pytest.raises(ValueError, match="vref_end"):
+        sparo_points.parse_figures((CASES / "point_failed_meas.log").read_text(), NAMES)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError, match="unparsed"):
+        sparo_points.parse_figures((CASES / "point_garbled.log").read_text(), NAMES)
+
+
+def test_empty_log_fails():
+    with pytest.raises(ValueError):
+        sparo_points.parse_figures("", NAMES)
+
+
+def test_header_temperature_set():
+    text = sparo_points.header_at((CASES / "header.spice").read_text(), 52.5)
+    assert ".temp 52.5" in text.splitlines()
+    assert ".temp 27" not in text
+    assert ".param vdd=1.2" in text
+
+
+def test_header_without_or_with_two_temps_fails():
+    text = (CASES / "header.spice").read_text()
+    with pytest.raises(ValueError):
+        sparo_points.header_at(text.replace(".temp 27\n", ""), 0)
+    with pytest.raises(ValueError):
+        sparo_points.header_at(text + ".temp 70\n", 0)
+
+
+def test_top_level_drops_block_includes():
+    text = ".include sparo_ota.spice\n.subckt sparo vdd vss\nx1 a b c\n.model m d_cosim sim_args=[\"$ROOT/b.vvp\"]\n.ends sparo\n"
+    top = sparo_points.top_level(text, "/project")
+    assert ".include" not in top
+    assert "/project/b.vvp" in top
+    with pytest.raises(ValueError):
+        sparo_points.top_level(".subckt other a\n.ends\n", "/project")
+
+
+def test_environment_must_come_from_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        sparo_points.environment()
