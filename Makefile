@@ -18,9 +18,10 @@ build/rtl/sparo_seq.vvp: rtl/sparo_seq.sv
 # Map the sequencer to the kit's standard cells
 gates: spice/sparo_seq_gates.spice
 
-spice/sparo_seq_gates.spice: rtl/sparo_seq.sv synth/sparo_seq.tcl
+spice/sparo_seq_gates.spice: rtl/sparo_seq.sv synth/sparo_seq.tcl synth/gates_to_spice.py
 	@mkdir -p build/synth
 	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
+	python3 synth/gates_to_spice.py build/synth/sparo_seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # Check that the committed gate netlist is what the generator writes
 gates-check:
