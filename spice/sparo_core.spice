@@ -18,16 +18,16 @@ xswitch_b feed_b en core_b vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1
 * Core diodes
 * Twelve equal units, 4 for leg A and 8 for leg B, so W_B = 2 W_A and the density ratio is 16.
 * Instances alternate A and B in the order of a common-centroid row (B A B B A B B A B B A B).
-xunit_b0 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long and wide for matching
-xunit_a0 core_a core_a vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ VGS_A 0.32 V at 1.0 uA
-xunit_b1 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b2 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a1 core_a core_a vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b3 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b4 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a2 core_a core_a vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b5 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b6 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a3 core_a core_a vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b7 core_b core_b vss vss sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b0 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ weak inversion, so VGS_A - VGS_B is near n UT ln 16
+xunit_a0 core_a core_a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ VGS_A 0.215 V at 1.0 uA, -0.70 mV/K
+xunit_b1 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b2 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_a1 core_a core_a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b3 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b4 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_a2 core_a core_a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b5 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b6 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_a3 core_a core_a vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
+xunit_b7 core_b core_b vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ unit
 .ends sparo_core

@@ -12,13 +12,13 @@ xp1_set_pa p1_set_mid sample_n vdd_gated vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad
 xp1_set_pb p1_set p2 p1_set_mid vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ series pair
 
 * Delay the p1 request
-* Long channels and a small capacitor set about 15 ns at slow_cold. The pair inverts twice, so every
-* edge sees one slow pull-up and one slow pull-down and both edges get the same delay.
-xp1_slow1_n p1_slow1 p1_set vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp1_slow1_p p1_slow1 p1_set vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp1_slow2_n p1_slow2 p1_slow1 vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp1_slow2_p p1_slow2 p1_slow1 vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp1_slow2_c p1_slow2 vss cap_cmim w=4u l=4u $ 25 fF sets the delay
+* Long channels and a small capacitor set about 18 ns at slow_cold and 15 ns at tt. The pair inverts
+* twice, so every edge sees one slow pull-up and one slow pull-down and both edges get the same delay.
+xp1_slow1_n p1_slow1 p1_set vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp1_slow1_p p1_slow1 p1_set vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp1_slow2_n p1_slow2 p1_slow1 vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp1_slow2_p p1_slow2 p1_slow1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp1_slow2_c p1_slow2 vss cap_cmim w=3u l=3u $ 14 fF sets the delay
 xp1_early_n_n p1_early_n p1_slow2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ restores the slow edge, small crowbar
 xp1_early_n_p p1_early_n p1_slow2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the slow edge, small crowbar
 
@@ -37,11 +37,11 @@ xp1eb_p p1eb p1_early vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p a
 * Delay p1 behind p1e
 xp1_tap_n p1_tap p1_early_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeps the delay load off p1_early_n
 xp1_tap_p p1_tap p1_early_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeps the delay load off p1_early_n
-xp1_slow3_n p1_slow3 p1_tap vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp1_slow3_p p1_slow3 p1_tap vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp1_slow4_n p1_slow4 p1_slow3 vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp1_slow4_p p1_slow4 p1_slow3 vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp1_slow4_c p1_slow4 vss cap_cmim w=4u l=4u $ 25 fF sets the delay
+xp1_slow3_n p1_slow3 p1_tap vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp1_slow3_p p1_slow3 p1_tap vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp1_slow4_n p1_slow4 p1_slow3 vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp1_slow4_p p1_slow4 p1_slow3 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp1_slow4_c p1_slow4 vss cap_cmim w=3u l=3u $ 14 fF sets the delay
 xp1_late_n p1_late_n p1_slow4 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ restores the slow edge, small crowbar
 xp1_late_p p1_late_n p1_slow4 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the slow edge, small crowbar
 
@@ -58,11 +58,11 @@ xp2_set_pa p2_set_mid sample vdd_gated vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0
 xp2_set_pb p2_set p1 p2_set_mid vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ series pair
 
 * Delay the p2 request
-xp2_slow1_n p2_slow1 p2_set vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp2_slow1_p p2_slow1 p2_set vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp2_slow2_n p2_slow2 p2_slow1 vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xp2_slow2_p p2_slow2 p2_slow1 vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ delay stage, weak
-xp2_slow2_c p2_slow2 vss cap_cmim w=4u l=4u $ 25 fF sets the delay
+xp2_slow1_n p2_slow1 p2_set vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp2_slow1_p p2_slow1 p2_set vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp2_slow2_n p2_slow2 p2_slow1 vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
+xp2_slow2_p p2_slow2 p2_slow1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
+xp2_slow2_c p2_slow2 vss cap_cmim w=3u l=3u $ 14 fF sets the delay
 xp2_set_late_n p2_set_late_n p2_slow2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ restores the slow edge, small crowbar
 xp2_set_late_p p2_set_late_n p2_slow2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the slow edge, small crowbar
 

@@ -8,15 +8,15 @@
 
 * C1, PTAT array: 653.4 fF fixed, then 10, 20 and 40 Cu
 xc1_fixed x n1 cap_cmim w=20.818u l=20.818u $ 728 fF at mid code less 3.5 steps
-xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 20 uV/K step
+xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 18 uV/K step
 xc1_bit1 x n1_b1 cap_cmim w=5.278u l=5.278u $ 20 Cu
 xc1_bit2 x n1_b2 cap_cmim w=7.487u l=7.487u $ 40 Cu
 
-* C2, CTAT array: 170.1 fF fixed, then 2, 4 and 8 Cu
-xc2_fixed x n2 cap_cmim w=10.595u l=10.595u $ 185 fF at mid code less 3.5 steps
-xc2_bit0 x n2_b0 cap_cmim w=1.633u l=1.633u $ 2 Cu, 15 uV/K step
-xc2_bit1 x n2_b1 cap_cmim w=2.332u l=2.332u $ 4 Cu
-xc2_bit2 x n2_b2 cap_cmim w=3.319u l=3.319u $ 8 Cu
+* C2, CTAT array: 275.6 fF fixed, then 3, 6 and 12 Cu
+xc2_fixed x n2 cap_cmim w=13.502u l=13.502u $ 298 fF at mid code less 3.5 steps
+xc2_bit0 x n2_b0 cap_cmim w=2.012u l=2.012u $ 3 Cu, 13 uV/K step
+xc2_bit1 x n2_b1 cap_cmim w=2.867u l=2.867u $ 6 Cu
+xc2_bit2 x n2_b2 cap_cmim w=4.077u l=4.077u $ 12 Cu
 
 * C3, value array: 265 fF fixed, then 1 to 32 Cu
 xc3_fixed x n3 cap_cmim w=13.238u l=13.238u $ 265 fF, the value at code 0
