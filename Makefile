@@ -26,11 +26,9 @@ spice/sparo_seq_gates.spice: rtl/sparo_seq.sv synth/sparo_seq.tcl synth/gates_to
 # Check that the committed gate netlist is what the generator writes
 gates-check:
 	@mkdir -p build/synth
-	cp spice/sparo_seq_gates.spice build/synth/committed.spice
 	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
-	cmp spice/sparo_seq_gates.spice build/synth/committed.spice || \
-	    { cp build/synth/committed.spice spice/sparo_seq_gates.spice; \
-	      echo "spice/sparo_seq_gates.spice differs from what make gates writes"; exit 1; }
+	python3 synth/gates_to_spice.py build/synth/sparo_seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice build/synth/regenerated.spice
+	cmp spice/sparo_seq_gates.spice build/synth/regenerated.spice
 
 # Unit tests of the project's own measurements
 test: rtl

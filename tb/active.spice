@@ -18,10 +18,10 @@ vsupply vdd 0 {vdd}
 xsequencer_gates xdut.vdd_gated 0 xdut.reset_n xdut.clk_buf seq_kick seq_boost seq_core_on
 + seq_sample seq_hold seq_ready sparo_seq_gates
 
-* ADC load in cycle 1 of the first frame after ready
+* ADC load in cycle 15 of the first frame after ready
 .param tcycle0=3.5u
 .param tready={tcycle0+32u}
-.param tload={tready+1.5u}
+.param tload={tready+15.5u}
 .param tstop={tready+32.5u}
 vadc_connect adc_connect_drive 0 pwl(0 0 {tload} 0 {tload+5n} {vdrive} {tload+1u} {vdrive} {tload+1u+5n} 0)
 radc_connect adc_connect_drive adc_connect 1k

@@ -14,13 +14,14 @@ vsupply vdd 0 {vdd}
 * Frame timing
 * tcycle0 is the start of cycle 0 of frame 0, checked below through the cycle at which ready rises.
 .param tcycle0=3.5u
-.param tload1={tcycle0+65.5u}
-.param tload2={tcycle0+97.5u}
+.param tload1={tcycle0+63.5u}
+.param tload2={tcycle0+95.5u}
 .param tstop={tcycle0+129u}
 
 * ADC load
-* It connects for 1 us in cycle 1 of every second frame counted from ready, while ph is open, and is
-* reset to ground in between, so each connection takes the same share of the hold charge.
+* It connects for 1 us in cycle 15, just after a hold end, in every second frame counted from ready.
+* ph is open then, and the sampler is reset to ground in between, so each connection takes the same
+* share of the hold charge.
 vadc_connect adc_connect_drive 0 pwl(0 0 {tload1} 0 {tload1+5n} {vdrive} {tload1+1u} {vdrive} {tload1+1u+5n} 0
 + {tload2} 0 {tload2+5n} {vdrive} {tload2+1u} {vdrive} {tload2+1u+5n} 0)
 radc_connect adc_connect_drive adc_connect 1k

@@ -53,7 +53,9 @@ ven en 0 {{vdd}}
 vkick kick 0 0
 vboost boost 0 0
 xbias vdd 0 en kick pbias pcasc sparo_bias
-xota vdd 0 en boost pbias pcasc x out sparo_ota
+vtrack track 0 {{vdd}}
+vtrackb trackb 0 0
+xota vdd 0 en boost track trackb pbias pcasc x out sparo_ota
 
 * Close the auto-zero loop for the operating point only
 rloop out x 1g

@@ -14,6 +14,9 @@
 vsupply vdd 0 {vdd}
 ren vdd en 1k
 rkick kick 0 1k
+* The held bias tracks the shared bias throughout
+rtrack vdd track 1k
+rtrackb trackb 0 1k
 xbias vdd 0 en kick pbias pcasc sparo_bias
 xwire_pbias pbias vdd cap_cmim w=3.6u l=3.6u
 xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u
@@ -23,12 +26,12 @@ rboost_high boost_drive boost_high 1k
 
 * Auto-zero level
 * Unity feedback as in the sample phase. The AC source in the loop gives out/x directly.
-xauto vdd 0 en boost_low pbias pcasc auto_x auto_out sparo_ota
+xauto vdd 0 en boost_low track trackb pbias pcasc auto_x auto_out sparo_ota
 vauto auto_x auto_out dc 0 ac 1
 
 * Gain at a set output level
 * The servo moves x around VX until out sits at the target, and its AC source gives out/x.
-xlevel vdd 0 en boost_low pbias pcasc level_x level_out sparo_ota
+xlevel vdd 0 en boost_low track trackb pbias pcasc level_x level_out sparo_ota
 vtarget target 0 0.4
 elevel level_servo auto_x level_out target 10
 vlevel level_x level_servo dc 0 ac 1
@@ -38,7 +41,7 @@ vlevel level_x level_servo dc 0 ac 1
 * there would drop the input's gate leakage at fast_hot and pull out off target. The loop is broken
 * between the capacitor network (fb) and the input gate (x).
 .subckt hold_loop vdd en boost pbias pcasc vx_level target fb x
-xota vdd 0 en boost pbias pcasc x out sparo_ota
+xota vdd 0 en boost track trackb pbias pcasc x out sparo_ota
 eservo servo vx_level out target 10
 lservo servo x 1e10
 xc3 fb c3 cap_cmim w=14.80u l=14.80u $ C3 at mid code, 331 fF
@@ -59,7 +62,7 @@ xhold5 vref 0 cap_cmim w=57.682u l=57.682u
 * Each loop is excited alone, once by voltage and once by current, because every instance shares
 * pbias and pcasc and would otherwise feel the others.
 vhold_target hold_target 0 0.4
-xnormal vdd en boost_low pbias pcasc auto_x hold_target normal_fb normal_x hold_loop
+xnormal vdd en boost_low track trackb pbias pcasc auto_x hold_target normal_fb normal_x hold_loop
 vprobe_normal normal_fb normal_x dc 0 ac 0
 iprobe_normal 0 normal_x dc 0 ac 0
 xboost vdd en boost_high pbias pcasc auto_x hold_target boost_fb boost_x hold_loop

@@ -10,16 +10,17 @@
 vsupply vdd 0 {vdd}
 
 * Frame signals from the host rail
-* The run opens in cycle 14, so the first frame boundary at 2 us comes out of a real hold phase.
-* Frame boundaries fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us.
+* The run opens in cycle 14, so cycle 15 at 1 us comes out of a real hold phase. Frame boundaries
+* fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us. boost stays low, as after ready.
 vsample sample_drive 0 pulse(0 {vdrive} 2u 5n 5n 1.995u 16u)
-vhold hold_drive 0 pulse({vdrive} 0 2u 5n 5n 2.995u 16u)
+vhold hold_drive 0 pulse({vdrive} 0 1u 5n 5n 3.995u 16u)
 vcore_on core_on_drive 0 pulse(0 {vdrive} 1u 5n 5n 2.995u 16u)
 rsample sample_drive sample 1k
 rhold hold_drive hold 1k
 rcore_on core_on_drive core_on 1k
+rboost boost 0 1k
 
-xdut vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
+xdut vdd 0 sample hold core_on boost p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb sparo_phases
 
 * Switch gates of the capacitor network and the core
 vlevel level 0 0.35
@@ -33,6 +34,10 @@ xload_p1e level p1e level 0 sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.
 xload_p1eb level p1eb level 0 sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xload_ph level ph level 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload_leg_on level leg_on level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xload_track_1 level track level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xload_track_2 level track level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xload_trackb_1 level trackb level vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xload_trackb_2 level trackb level vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Power-down clamps on the switch gates, held open
 xclamp_p1 p1 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -133,8 +138,8 @@ let windows[6] = 4u
 let windows[7] = 20u
 let windows[8] = 4u
 let windows[9] = 20u
-let windows[10] = 2u
-let windows[11] = 18u
+let windows[10] = 1u
+let windows[11] = 17u
 let windows[12] = 2u
 let windows[13] = 18u
 let windows[14] = 2u
