@@ -39,3 +39,17 @@ Bench loop probes
 The hold-loop phase margin read 0 degrees while every probe of tb/ota.spice was excited in one
 run, because the injected current moved the shared pbias and pcasc. Each AC run now excites one
 probe, and checks that its own probe carried the signal.
+
+Bias kick from the switched leg
+-------------------------------
+
+In the first whole-circuit run at tt (tb/main.spice) Vref wandered by about 4 mV from frame to
+frame, wake-up took 50.5 us and recovery read 1.42 mV. When leg A turns on, its cascode's channel
+charge pulls pcasc down by 68 mV and pbias by 7 mV, and the shared bias takes several
+microseconds to recover. The OTA's load current, and so the level of X, then differed between the
+auto-zero and the hold end by up to 0.6 mV, which the capacitor ratio multiplies by about 4. The
+OTA's load and cascode gates are now sampled from the shared bias in cycle 15 only (after the
+hold has ended) and held on 1 pF from the sample phase to the next hold end, and the hold phase
+ends at cycle 14 so that the reading comes before leg A turns on. The same run then gave 17.5 us
+of wake-up and 0.11 mV of recovery. Node A itself still carries the tail of the kick at the end of
+p1 (40.7 uV over the last 100 ns).

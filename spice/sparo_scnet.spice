@@ -6,14 +6,14 @@
 * Unit cell Cu is a 1.14 um square (2.132 fF). Every other cell is a square whose area and edge
 * together give the wanted multiple of Cu, so the arrays keep their ratios before layout.
 
-* C1, PTAT array: 653.4 fF fixed, then 10, 20 and 40 Cu
-xc1_fixed x n1 cap_cmim w=20.818u l=20.818u $ 728 fF at mid code less 3.5 steps
+* C1, PTAT array: 668.4 fF fixed, then 10, 20 and 40 Cu
+xc1_fixed x n1 cap_cmim w=21.056u l=21.056u $ 743 fF at mid code less 3.5 steps
 xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 18 uV/K step
 xc1_bit1 x n1_b1 cap_cmim w=5.278u l=5.278u $ 20 Cu
 xc1_bit2 x n1_b2 cap_cmim w=7.487u l=7.487u $ 40 Cu
 
-* C2, CTAT array: 275.6 fF fixed, then 3, 6 and 12 Cu
-xc2_fixed x n2 cap_cmim w=13.502u l=13.502u $ 298 fF at mid code less 3.5 steps
+* C2, CTAT array: 240.6 fF fixed, then 3, 6 and 12 Cu
+xc2_fixed x n2 cap_cmim w=12.612u l=12.612u $ 263 fF at mid code less 3.5 steps
 xc2_bit0 x n2_b0 cap_cmim w=2.012u l=2.012u $ 3 Cu, 13 uV/K step
 xc2_bit1 x n2_b1 cap_cmim w=2.867u l=2.867u $ 6 Cu
 xc2_bit2 x n2_b2 cap_cmim w=4.077u l=4.077u $ 12 Cu

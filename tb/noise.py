@@ -16,6 +16,9 @@ import sparo_points
 BOLTZMANN = 1.380649e-23
 BAND = ("10", "100k")
 
+# Time from the end of the auto-zero to the hold end
+AUTO_ZERO_DELAY = "13e-6"
+
 # Capacitance at X besides the arrays, switches and wiring, in fF
 X_PARASITIC_FF = 200.0
 HOLD_FF = 30000.0
@@ -24,9 +27,9 @@ CORE_DECK = """Sparo core noise
 .include {header}
 .include {netlist}
 
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 dc {{vdd}} ac 1
 ven en 0 {{vdd}}
-vkick kick 0 0
+vkick kick 0 {{vdd}}
 vcore_on core_on 0 {{vdd}}
 xbias vdd 0 en kick pbias pcasc sparo_bias
 xcore vdd 0 en core_on pbias pcasc core_a core_b sparo_core
@@ -50,7 +53,7 @@ OTA_DECK = """Sparo OTA noise
 
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vkick kick 0 0
+vkick kick 0 {{vdd}}
 vboost boost 0 0
 xbias vdd 0 en kick pbias pcasc sparo_bias
 vtrack track 0 {{vdd}}
@@ -70,8 +73,13 @@ op
 let vx = v(x)
 print vx
 noise v(out) vinput dec 20 {start} {stop}
-setplot noise2
-let ota_input = inoise_total
+
+* Weight the input noise by the auto-zero, which subtracts the sample taken {delay} earlier
+setplot noise1
+let weight = 4*sin(pi*frequency*{delay})^2
+let weighted = weight*inoise_spectrum^2
+let area = integ(weighted)
+let ota_input = sqrt(area[length(area)-1])
 print ota_input
 .endc
 .end
@@ -138,13 +146,13 @@ def main():
     core_b = run_deck(folder, "core_b", CORE_DECK.format(node="core_b", name="core_b_noise", **common),
                       ("core_b_noise",))["core_b_noise"]
 
-    # OTA input noise, taken twice by the auto-zero and the transfer
-    ota = run_deck(folder, "ota", OTA_DECK.format(**common), ("vx", "ota_input"))["ota_input"]
+    # OTA input noise after the auto-zero
+    ota = run_deck(folder, "ota", OTA_DECK.format(delay=AUTO_ZERO_DELAY, **common), ("vx", "ota_input"))["ota_input"]
 
     parts = {
         "core_a": 1e6 * core_a * (c1 + c2) / c3,
         "core_b": 1e6 * core_b * c1 / c3,
-        "ota": 1e6 * ota * math.sqrt(2) * c_x / c3,
+        "ota": 1e6 * ota * c_x / c3,
         "ktc_x": charge_ktc_uv(temp, c_x, c3),
         "ktc_hold": sampled_ktc_uv(temp, HOLD_FF),
     }

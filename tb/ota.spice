@@ -40,7 +40,7 @@ vlevel level_x level_servo dc 0 ac 1
 * The servo holds out near 0.40 V through an inductor that opens above a few hertz. A resistor
 * there would drop the input's gate leakage at fast_hot and pull out off target. The loop is broken
 * between the capacitor network (fb) and the input gate (x).
-.subckt hold_loop vdd en boost pbias pcasc vx_level target fb x
+.subckt hold_loop vdd en boost track trackb pbias pcasc vx_level target fb x
 xota vdd 0 en boost track trackb pbias pcasc x out sparo_ota
 eservo servo vx_level out target 10
 lservo servo x 1e10
@@ -65,7 +65,7 @@ vhold_target hold_target 0 0.4
 xnormal vdd en boost_low track trackb pbias pcasc auto_x hold_target normal_fb normal_x hold_loop
 vprobe_normal normal_fb normal_x dc 0 ac 0
 iprobe_normal 0 normal_x dc 0 ac 0
-xboost vdd en boost_high pbias pcasc auto_x hold_target boost_fb boost_x hold_loop
+xboost vdd en boost_high track trackb pbias pcasc auto_x hold_target boost_fb boost_x hold_loop
 vprobe_boost boost_fb boost_x dc 0 ac 0
 iprobe_boost 0 boost_x dc 0 ac 0
 
