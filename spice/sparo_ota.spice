@@ -12,7 +12,7 @@ xcasc out ncasc stack vss sg13_lv_nmos w=32u l=4u ng=8 ad=10.88p as=10.88p pd=64
 * The regulating device holds the input's drain at its own VGS and raises the cascode's output resistance
 * by its gain. The same short channel keeps that level tracking VX over the corners.
 xregulate ncasc stack vss vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ holds the stack node at 0.11 V (fast_hot) to 0.23 V (slow_cold)
-xregulate_source regulate_source bias_held vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit, 125 nA
+xregulate_source regulate_source bias_held vdd vdd sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, about 60 nA, is enough for the regulating device
 xregulate_casc ncasc casc_held regulate_source vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit cascode
 
 * Load, 8 units

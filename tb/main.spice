@@ -44,7 +44,7 @@ xadc vref adc_connect adc_reset 0 adc_sampler
 
 .control
 set num_threads=1
-save v(vref) v(ready) v(xdut.ph) v(xdut.p1) v(xdut.vdd_gated) v(xdut.reset_n) v(xdut.core_a) v(xdut.x) v(xadc.sample)
+save v(vref) v(ready) v(xdut.ph) v(xdut.p1e) v(xdut.vdd_gated) v(xdut.reset_n) v(xdut.core_a) v(xdut.x) v(xadc.sample)
 tran 5n $&tstop uic
 
 * Read every hold end
@@ -64,10 +64,10 @@ meas tran ready_rise when v(ready)=$&vhalf rise=1
 meas tran rail_good when v(xdut.vdd_gated)=$&vgood rise=1
 meas tran reset_release when v(xdut.reset_n)=$&vhalf rise=1
 
-* Settling of A and X over the last 100 ns of the p1 in frame 3
-meas tran p1_fall4 when v(xdut.p1)=$&vhalf fall=4
-let t_late = p1_fall4 - 10n
-let t_early = p1_fall4 - 110n
+* Settling of A and X over the last 100 ns of the sample in frame 3, before p1e opens X
+meas tran p1e_fall4 when v(xdut.p1e)=$&vhalf fall=4
+let t_late = p1e_fall4 - 10n
+let t_early = p1e_fall4 - 110n
 meas tran core_a_late find v(xdut.core_a) at=$&t_late
 meas tran core_a_early find v(xdut.core_a) at=$&t_early
 meas tran x_late find v(xdut.x) at=$&t_late
@@ -122,7 +122,7 @@ print recovery_mv
 let reset_delay_ns = (reset_release - rail_good)*1e9
 print reset_delay_ns
 
-* Settling of A and X at the end of p1
+* Settling of A and X at the end of the sample
 let settle_a_uv = 1e6*abs(core_a_late - core_a_early)
 let settle_x_uv = 1e6*abs(x_late - x_early)
 print settle_a_uv

@@ -22,8 +22,8 @@ vph ph vss pwl(0 0
 + 102.5u 0 102.505u 1.2 115.5u 1.2 115.505u 0
 + 118.5u 0 118.505u 1.2 131.5u 1.2 131.505u 0)
 
-* Sample phases, cycles 0 and 1 of each frame
-vp1 p1 vss pwl(0 0
+* Auto-zero phases, cycles 0 and 1 of each frame
+vp1 p1e vss pwl(0 0
 + 3.5u 0 3.505u 1.2 5.5u 1.2 5.505u 0
 + 19.5u 0 19.505u 1.2 21.5u 1.2 21.505u 0
 + 35.5u 0 35.505u 1.2 37.5u 1.2 37.505u 0
@@ -40,7 +40,7 @@ vvref vref_source vss pwl(0 0
 + 116u 0.400 116.005u {hold_end8})
 rvref vref_source vref 1
 
-* Core node A rises 100 uV/us and X falls 300 uV/us near the end of the fourth p1
+* Core node A rises 100 uV/us and X falls 300 uV/us near the end of the fourth p1e
 vcore_a core_a vss pwl(0 0.33 53.0u 0.33 53.6u 0.33006)
 vx x vss pwl(0 0.30 53.0u 0.30 53.6u 0.29982)
 .ends sparo
