@@ -22,7 +22,7 @@ xphases vdd_gated vss sample hold core_on boost p1 p1b p1e p1eb p2 p2b ph phb le
 
 * Analog core
 xbias vdd vss en_hv kick pbias pcasc sparo_bias
-xcore vdd vss en_hv leg_on pbias pcasc core_a core_b sparo_core
+xcore vdd vss en_hv kick leg_on pbias pcasc core_a core_b sparo_core
 xota vdd vss en_hv boost track trackb pbias pcasc x out sparo_ota
 xscnet vss core_a core_b x out vref p1 p1e p1eb p2 ph ptat_sel2 ptat_sel1 ptat_sel0
 + ctat_sel2 ctat_sel1 ctat_sel0 value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0 sparo_scnet

@@ -1,14 +1,49 @@
 * Sparo core
-.subckt sparo_core vdd vss en core_on pbias pcasc core_a core_b
+.subckt sparo_core vdd vss en kick core_on pbias pcasc core_a core_b
 
 * Leg A source, 8 units
-xsource_a source_a pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units, 1.0 uA
-xcasc_a feed_a pcasc source_a vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 unit cascodes
+xsource_a source_a bias_a vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 units, 1.0 uA
+xcasc_a feed_a casc_a source_a vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 unit cascodes
 
 * Leg A switch
 * A minimum switch is placed in series with the cascode drain, where it only steers the current, so
-* its small charge is all that reaches core_a when core_on rises.
-xswitch_a feed_a core_on core_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small charge, on-resistance is irrelevant
+* its small charge is all that reaches core_a when it closes.
+xswitch_a feed_a on_late core_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small charge, on-resistance is irrelevant
+
+* Held gates of leg A
+* When leg A turns on, its cascode's channel charge and the source's drain swing kick its gates. The
+* gates are cut from pbias and pcasc before the switch closes and held on 2 pF, so the kick stays in
+* leg A and its current is constant through the sample. They follow the shared bias again while
+* leg A is off.
+xtrack_bias_n pbias on_b1 bias_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, little charge
+xtrack_bias_p pbias on_d2 bias_a vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pbias near vdd
+xtrack_casc_n pcasc on_b1 casc_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, little charge
+xtrack_casc_p pcasc on_d2 casc_a vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pcasc near vdd
+xhold_bias bias_a vdd cap_cmim w=36.46u l=36.46u $ 2 pF to vdd halves the kick, and the held gate follows the supply
+xhold_casc casc_a vdd cap_cmim w=36.46u l=36.46u $ 2 pF to vdd
+
+* Hold the gates while leg A is on
+* kick keeps them following the shared bias through the first sample, while the bias loop is still
+* starting. HV gates on vdd.
+xkick_inv_p kick_b kick vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xkick_inv_n kick_b kick vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xhold_nand_pa on_b1 core_on vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xhold_nand_pb on_b1 kick_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xhold_nand_na on_b1 core_on hold_mid vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series pair
+xhold_nand_nb hold_mid kick_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series pair
+xhold_inv_p on_d2 on_b1 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xhold_inv_n on_d2 on_b1 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+
+* Delay the switch behind the gate hold
+* Four HV inverters on vdd, so the switch closes two stages after the hold has opened.
+xdelay1_p on_c1 core_on vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay1_n on_c1 core_on vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay2_p on_c2 on_c1 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay2_n on_c2 on_c1 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay3_p on_c3 on_c2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay3_n on_c3 on_c2 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay4_p on_late on_c3 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
+xdelay4_n on_late on_c3 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
 
 * Leg B source, 1 unit
 xsource_b source_b pbias vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 unit, 125 nA

@@ -20,7 +20,7 @@ rcore_on core_on_drive core_on 1k
 
 * Bias and core
 xbias vdd 0 en kick pbias pcasc sparo_bias
-xcore vdd 0 en core_on pbias pcasc core_a core_b sparo_core
+xcore vdd 0 en kick core_on pbias pcasc core_a core_b sparo_core
 xwire_pbias pbias vdd cap_cmim w=3.6u l=3.6u
 xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u
 xwire_core_a core_a 0 cap_cmim w=2.5u l=2.5u

@@ -64,14 +64,20 @@ meas tran ready_rise when v(ready)=$&vhalf rise=1
 meas tran rail_good when v(xdut.vdd_gated)=$&vgood rise=1
 meas tran reset_release when v(xdut.reset_n)=$&vhalf rise=1
 
-* Settling of A and X over the last 100 ns of the sample in frame 3, before p1e opens X
+* Settling of A and X over the last 100 ns of the sample in frame 3
+* The window ends 10 ns before the clock edge that ends the sample. The edge itself disturbs A and X
+* in the 25 ns before p1e opens, and that step is printed on its own.
+let t_edge = tcycle0 + 50u
+let t_late = t_edge - 10n
+let t_early = t_edge - 110n
 meas tran p1e_fall4 when v(xdut.p1e)=$&vhalf fall=4
-let t_late = p1e_fall4 - 10n
-let t_early = p1e_fall4 - 110n
+let t_open = p1e_fall4 - 2n
 meas tran core_a_late find v(xdut.core_a) at=$&t_late
 meas tran core_a_early find v(xdut.core_a) at=$&t_early
+meas tran core_a_open find v(xdut.core_a) at=$&t_open
 meas tran x_late find v(xdut.x) at=$&t_late
 meas tran x_early find v(xdut.x) at=$&t_early
+meas tran x_open find v(xdut.x) at=$&t_open
 
 * ADC captures at the end of each connection
 let t_capture1 = tload1 + 1u
@@ -127,6 +133,10 @@ let settle_a_uv = 1e6*abs(core_a_late - core_a_early)
 let settle_x_uv = 1e6*abs(x_late - x_early)
 print settle_a_uv
 print settle_x_uv
+let edge_a_uv = 1e6*abs(core_a_open - core_a_late)
+let edge_x_uv = 1e6*abs(x_open - x_late)
+print edge_a_uv
+print edge_x_uv
 
 * ADC capture against the fixed charge-sharing ratio
 let adc_ratio = 30/31

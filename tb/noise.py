@@ -32,7 +32,7 @@ ven en 0 {{vdd}}
 vkick kick 0 {{vdd}}
 vcore_on core_on 0 {{vdd}}
 xbias vdd 0 en kick pbias pcasc sparo_bias
-xcore vdd 0 en core_on pbias pcasc core_a core_b sparo_core
+xcore vdd 0 en kick core_on pbias pcasc core_a core_b sparo_core
 .options sparse
 
 .control

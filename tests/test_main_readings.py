@@ -61,8 +61,15 @@ def test_reset_after_rail(first_load_worse):
 
 
 def test_settling_over_last_100ns(first_load_worse):
+    # The window ends 10 ns before the clock edge at 53.5 us
     assert first_load_worse["settle_a_uv"] == pytest.approx(10.0, abs=0.2)
     assert first_load_worse["settle_x_uv"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_edge_step_up_to_p1e(first_load_worse):
+    # From 53.49 us to 2 ns before p1e falls at 53.5025 us
+    assert first_load_worse["edge_a_uv"] == pytest.approx(100 * 0.0105, abs=0.1)
+    assert first_load_worse["edge_x_uv"] == pytest.approx(300 * 0.0105, abs=0.3)
 
 
 def test_adc_capture_against_ratio(first_load_worse):
