@@ -51,5 +51,31 @@ auto-zero and the hold end by up to 0.6 mV, which the capacitor ratio multiplies
 OTA's load and cascode gates are now sampled from the shared bias in cycle 15 only (after the
 hold has ended) and held on 1 pF from the sample phase to the next hold end, and the hold phase
 ends at cycle 14 so that the reading comes before leg A turns on. The same run then gave 17.5 us
-of wake-up and 0.11 mV of recovery. Node A itself still carries the tail of the kick at the end of
-p1 (40.7 uV over the last 100 ns).
+of wake-up and 0.11 mV of recovery.
+
+Node A itself still carried the tail of the kick at the end of the sample, about 0.4 mV/us. Leg
+A's own gates are now cut from pbias and pcasc two gate delays before its switch closes and held on
+2 pF, so the kick stays inside leg A and its current is constant through the sample. The first try
+held them from the first cycle after reset, before the bias loop had started, so leg A stayed off in
+frame 0 and Vref rose to 415 mV. The gates now follow the shared bias while kick is high, and C3's
+fixed part was raised from 265 fF to 275.1 fF for the share of the kick that the held gates keep
+(leg A runs about 17 % above eight units). At tt A then moves 0.3 uV and X 2.2 uV over the last
+100 ns before the clock edge that ends the sample, and Vref reads 400.0 mV.
+
+Settling window across the clock edge
+-------------------------------------
+
+The settling of A and X was first read over the 100 ns before p1 falls. That window held the clock
+edge that ends the sample and the opening of p1e, so it read the switch's charge and the edge's
+coupling as poor settling (40 to 57 uV at tt). The window now ends 10 ns before the clock edge, and
+tb/main.spice prints the step from there to the opening of p1e on its own (about 30 uV on A and X
+at tt).
+
+Bias current at the process corners
+-----------------------------------
+
+The self-biased loop sets its current from the difference between an HV and an LV threshold, and
+the two do not track. The unit current is 35.5 nA at slow_cold and 260 nA at fast_hot against
+126.8 nA at tt (tb/bias.spice). At slow_cold the OTA then settles too slowly for the hold to reach
+its value by the end of frame 2, and wake-up, recovery, line regulation, drift and the ready error
+miss their limits there. This is open and listed in signoff/pending.

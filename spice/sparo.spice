@@ -17,7 +17,7 @@ xpins vdd vdd_gated vss en clk ptat_code2 ptat_code1 ptat_code0 ctat_code2 ctat_
 + value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0 p1 p1e p2 ph leg_on sparo_pins
 
 * Phase generator
-xphases vdd_gated vss sample hold core_on boost p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb
+xphases vdd_gated vss sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb
 + sparo_phases
 
 * Analog core

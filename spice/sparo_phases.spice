@@ -1,5 +1,5 @@
 * Sparo phase generator
-.subckt sparo_phases vdd_gated vss sample hold core_on boost p1 p1b p1e p1eb p2 p2b ph phb leg_on
+.subckt sparo_phases vdd_gated vss sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on
 + track trackb
 
 * Invert sample
@@ -95,15 +95,15 @@ xleg_set_pb leg_n p1 leg_mid vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0.408p as=0
 xleg_n leg_on leg_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one small core switch plus wire
 xleg_p leg_on leg_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one small core switch plus wire
 
-* Drive track from boost, or from core_on while p2 is high and ph is low
-* The OTA's bias follows the shared bias only in cycle 15 after ph has fallen, and through the whole
-* wake-up while boost is high. p2 only rises after core_on has fallen at the start of cycle 2, so
-* the gate cannot pulse there.
-xtrack_set_nb trackb boost vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic default
+* Drive track from kick, or from core_on while p2 is high and ph is low
+* The OTA's bias follows the shared bias only in cycle 15 after ph has fallen, and in the first four
+* cycles after reset while kick is high, when the held gates still sit at vdd. p2 only rises after
+* core_on has fallen at the start of cycle 2, so the gate cannot pulse there.
+xtrack_set_nb trackb kick vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic default
 xtrack_set_n1 trackb core_on track_mid1 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of three
 xtrack_set_n2 track_mid1 p2 track_mid2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of three
 xtrack_set_n3 track_mid2 phb vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of three
-xtrack_set_pb track_top boost vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series with the three below
+xtrack_set_pb track_top kick vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series with the three below
 xtrack_set_p1 trackb core_on track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
 xtrack_set_p2 trackb p2 track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
 xtrack_set_p3 trackb phb track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default

@@ -9,13 +9,14 @@
 .include drive.spice
 
 * Supply ramp
-* The circuit wakes at 1.08 V, is read at the end of frame 2, and the supply then ramps to 1.32 V
-* inside the hold phase of frame 3, so frame 4 is a whole frame at the high supply.
+* The circuit wakes at 1.08 V and is read at the end of frame 3. The supply then ramps to 1.32 V
+* inside the hold phase of frame 4, and is read again at the end of frame 6, after two whole frames
+* at the high supply.
 .param tcycle0=3.5u
 .param vlow=1.08
 .param vhigh=1.32
-.param tramp={tcycle0+52u}
-.param tstop={tcycle0+80u}
+.param tramp={tcycle0+68u}
+.param tstop={tcycle0+112u}
 vsupply vdd 0 pwl(0 {vlow} {tramp} {vlow} {tramp+6u} {vhigh})
 
 .options method=gear reltol=1e-4
@@ -32,8 +33,8 @@ save v(vref) v(xdut.ph)
 tran 5n $&tstop uic
 
 * Hold ends at both supplies
-meas tran vref_low find v(vref) when v(xdut.ph)=$&vhalf fall=3
-meas tran vref_high find v(vref) when v(xdut.ph)=$&vhalf fall=5
+meas tran vref_low find v(vref) when v(xdut.ph)=$&vhalf fall=4
+meas tran vref_high find v(vref) when v(xdut.ph)=$&vhalf fall=7
 
 let line_pct_per_v = 100*abs(vref_high - vref_low)/(vspan*vref_low)
 let vref_low_mv = 1000*vref_low

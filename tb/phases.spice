@@ -11,16 +11,16 @@ vsupply vdd 0 {vdd}
 
 * Frame signals from the host rail
 * The run opens in cycle 14, so cycle 15 at 1 us comes out of a real hold phase. Frame boundaries
-* fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us. boost stays low, as after ready.
+* fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us. kick stays low, as after wake-up.
 vsample sample_drive 0 pulse(0 {vdrive} 2u 5n 5n 1.995u 16u)
 vhold hold_drive 0 pulse({vdrive} 0 1u 5n 5n 3.995u 16u)
 vcore_on core_on_drive 0 pulse(0 {vdrive} 1u 5n 5n 2.995u 16u)
 rsample sample_drive sample 1k
 rhold hold_drive hold 1k
 rcore_on core_on_drive core_on 1k
-rboost boost 0 1k
+rkick kick 0 1k
 
-xdut vdd 0 sample hold core_on boost p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb sparo_phases
+xdut vdd 0 sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb sparo_phases
 
 * Switch gates of the capacitor network and the core
 vlevel level 0 0.35
