@@ -75,6 +75,7 @@ second review of the plan added findings 11 to 13.
        at the end of a 0.95 us sample.
      - eats the drift margin
      - Leg A turns on one cycle before the sample (core_on), and the sample lasts two cycles.
+       Leg A's gates are held while it is on, so its own switching cannot disturb its current.
      - rows p1_settling_a and p1_settling_x (tb/main.spice), and the drift row at slow_cold
    * - 9
      - The trim bench needed two cold-start transients for each of ten samples, about 29 minutes
@@ -87,14 +88,15 @@ second review of the plan added findings 11 to 13.
      - At the frame boundary hold falls and sample rises on one edge, and a plain NOR pair let p2
        fall one gate delay before ph, so the OTA drove the hold open-loop for that time.
      - minor, under 0.1 mV
-     - ph sits inside p2's non-overlap loop
+     - ph sits inside p2's non-overlap loop. The hold now also ends one cycle before the sample
+       starts, so the two no longer share an edge.
      - rows phase_gap_* (tb/phases.spice) at each corner
    * - 11
      - An ADC that connects while the hold loop is closed captures part of the recharge, so the
        droop is no fixed ratio. At tt about 2.2 mV (0.55 %) of error depends on the OTA's gm.
      - error of the ADC's reading
-     - The ADC connects only in cycle 1 of every second frame, counted from ready, while ph is
-       open. The testbenches load it that way.
+     - The ADC connects only while ph is open, for 1 us in cycle 15 just after a hold end, in
+       every second frame counted from ready. The testbenches load it that way.
      - row adc_capture (tb/main.spice), the capture against the 30/31 charge-sharing ratio
    * - 12
      - core_on and sample fall on one clock edge, so leg A lost its current before p1e had frozen
@@ -112,3 +114,17 @@ second review of the plan added findings 11 to 13.
        that its extracted netlist replaces, and tb/drift.py and tb/main.spice run on it in the
        drawn block's configuration. The core is not drawn yet.
      - open, listed in signoff/pending
+
+Changes after the review
+------------------------
+
+The runs of the first whole circuit led to the changes below. They are recorded in the failure
+log with the runs that showed them, and have not been through an independent review.
+
+* The hold phase ends at cycle 14 instead of 15, so Vref is read before leg A turns on.
+* The OTA's load and cascode gates are held from the sample to the next hold end, and follow the
+  shared bias only in cycle 15 and while kick is high.
+* Leg A's gates are held while leg A is on.
+* The ADC connects in cycle 15 rather than cycle 1, so that the first hold end at least 30 us
+  after a load comes before the next load.
+* The core devices are w=1u l=0.5u in weak inversion, and C1, C2 and C3 were resized for them.

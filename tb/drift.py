@@ -9,8 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import sparo_codes
 import sparo_points
 
-MID_CODES = (4, 4, 32)
-TRIM_TEMPS = (0.0, 70.0)
+MID_CODES = sparo_points.MID_CODES
+TRIM_TEMPS = sparo_points.TRIM_TEMPS
 BOX_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
 
 
@@ -18,11 +18,8 @@ def main():
     settings = sparo_points.environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"]) / "drift"
 
-    # Read the core and Vref at both ends of the range with mid codes
-    print(f"drift at {settings['SIGNOFF_CORNER']}: two points with mid codes", flush=True)
-    points = [{"name": f"trim_{temp:g}C", "temp": temp, "codes": MID_CODES, "vref_preset": 0.40}
-              for temp in TRIM_TEMPS]
-    cold, hot = sparo_points.run_points(settings, folder, points)
+    # Read both ends of the range with mid codes
+    cold, hot = sparo_points.run_trim_points(settings, folder, "drift")
 
     # Compute this corner's codes
     codes = sparo_codes.ideal_codes(cold, hot, MID_CODES)
@@ -51,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"drift failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sparo_points.run_bench(main, "drift")

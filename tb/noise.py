@@ -163,8 +163,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sparo_points.run_bench(main, "noise")

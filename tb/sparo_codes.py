@@ -65,18 +65,29 @@ def ideal_codes(cold, hot, codes_run, target=TARGET_VREF):
     if slope_ptat <= 0 or slope_ctat >= 0:
         raise ValueError(f"slopes have the wrong sign: ptat {slope_ptat}, ctat {slope_ctat}")
 
-    # Coarse code with the fine array at mid range, then the fine code
-    c2_mid = C2_FIXED_FF + C2_STEP_FF * CTAT_MID
-    ptat_real = (-c2_mid * slope_ctat / slope_ptat - C1_FIXED_FF) / C1_STEP_FF
-    ptat = _clamp_round(ptat_real, PTAT_MAX)
-    c1 = C1_FIXED_FF + C1_STEP_FF * ptat
-    ctat_real = (-c1 * slope_ptat / slope_ctat - C2_FIXED_FF) / C2_STEP_FF
-    ctat = _clamp_round(ctat_real, CTAT_MAX)
-
-    # Scale the equation by what the circuit gave, then size C3 for the target
+    # Scale of the equation against what the circuit gave
     gains = [point["vref"] / equation_vref(point["vgs_a"], point["vgs_b"], *codes_run)
              for point in (cold, hot)]
     gain = sum(gains) / len(gains)
+
+    # Slope of Vref to cancel, in C3-weighted volts per kelvin
+    # The measured slope holds what the equation leaves out (charge injection, parasitic
+    # capacitance), and that part is taken as the same for every code.
+    c1_run, c2_run, c3_run = capacitances(*codes_run)
+    slope_vref = (hot["vref"] - cold["vref"]) / span
+    excess = slope_vref * c3_run / gain
+
+    # Coarse code with the fine array at mid range, then the fine code
+    c2_mid = C2_FIXED_FF + C2_STEP_FF * CTAT_MID
+    c1_ideal = c1_run - (excess + (c2_mid - c2_run) * slope_ctat) / slope_ptat
+    ptat_real = (c1_ideal - C1_FIXED_FF) / C1_STEP_FF
+    ptat = _clamp_round(ptat_real, PTAT_MAX)
+    c1 = C1_FIXED_FF + C1_STEP_FF * ptat
+    c2_ideal = c2_run - (excess + (c1 - c1_run) * slope_ptat) / slope_ctat
+    ctat_real = (c2_ideal - C2_FIXED_FF) / C2_STEP_FF
+    ctat = _clamp_round(ctat_real, CTAT_MAX)
+
+    # Size C3 for the target at mid temperature
     vgs_a = (cold["vgs_a"] + hot["vgs_a"]) / 2
     vgs_b = (cold["vgs_b"] + hot["vgs_b"]) / 2
     c2 = C2_FIXED_FF + C2_STEP_FF * ctat

@@ -5,9 +5,14 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Codes and temperatures from which the trim codes are computed
+MID_CODES = (4, 4, 32)
+TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
 # The ph edge that ends frame 2 is the third one after wake-up, at about 52 us.
@@ -154,3 +159,21 @@ def run_points(settings, folder, points):
     if failures:
         raise RuntimeError("; ".join(failures))
     return results
+
+
+def run_trim_points(settings, folder, bench):
+    """Read the core and Vref at both ends of the range with mid codes, and return both points."""
+    print(f"{bench} at {settings['SIGNOFF_CORNER']}: two points with mid codes", flush=True)
+    points = [{"name": f"trim_{temp:g}C", "temp": temp, "codes": MID_CODES, "vref_preset": 0.40}
+              for temp in TRIM_TEMPS]
+    cold, hot = run_points(settings, folder, points)
+    return cold, hot
+
+
+def run_bench(main, bench):
+    """Run a bench's main function and exit non-zero with a message when it fails."""
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"{bench} failed: {error}", file=sys.stderr)
+        sys.exit(1)

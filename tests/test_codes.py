@@ -137,3 +137,23 @@ def test_box_bad_input_fails():
         sparo_codes.box_tc_ppm([27, 27], [0.4, 0.41])
     with pytest.raises(ValueError):
         sparo_codes.box_tc_ppm([0, 70], [0.4, math.inf])
+
+
+def test_measured_slope_outside_the_equation_is_cancelled():
+    cold, hot = points_for(slope_for_ptat_code(3.0))
+    # A drift the equation does not hold, 20 uV/K upwards, such as charge injection
+    extra = 20e-6
+    hot["vref"] += 70 * extra
+    codes = sparo_codes.ideal_codes(cold, hot, (4, 4, 32))
+    plain = sparo_codes.ideal_codes(*points_for(slope_for_ptat_code(3.0)), (4, 4, 32))
+    # The PTAT weight must fall to take the extra rise back
+    assert codes["ptat_real"] < plain["ptat_real"]
+
+    # The measured slope plus what the new codes change must be zero
+    slope_ptat = slope_for_ptat_code(3.0)
+    c1_run, c2_run, c3_run = sparo_codes.capacitances(4, 4, 32)
+    c1, c2, _ = sparo_codes.capacitances(codes["ptat"], codes["ctat_real"], 0)
+    run_slope = (c1_run * slope_ptat + c2_run * SLOPE_CTAT) / c3_run
+    new_slope = (c1 * slope_ptat + c2 * SLOPE_CTAT) / c3_run
+    measured = run_slope + extra
+    assert measured + codes["gain"] * (new_slope - run_slope) == pytest.approx(0, abs=1e-9)

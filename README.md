@@ -55,9 +55,25 @@ and the sequencer runs inside ngspice through d_cosim and Icarus.
 | vref | out | hold capacitor, high impedance in power-down |
 | ready | out | high once Vref has settled after wake-up |
 
-The ADC must connect to vref only in cycle 1 of every second frame, counted from the rising edge
-of ready. The hold loop is open then, so the 1 pF ADC input takes a fixed share (1/31) of the
-hold charge.
+The ADC must connect to vref only while the hold loop is open: for 1 us in cycle 15, just after a
+hold end, in every second frame counted from the rising edge of ready. The 1 pF ADC input then
+takes a fixed share (1/31) of the hold charge, and Vref is back within 1 mV at the hold end 31 us
+later, before the next connection.
+
+## Frame
+
+A frame is 16 cycles of the 1 MHz clock. The sequencer gives core_on, sample and hold on one
+clock edge, and the phase generator turns them into non-overlapping phases.
+
+| Cycle | leg A | p1e, p1 | p2 | ph | Action |
+|---|---|---|---|---|---|
+| 0 and 1 | on | 1 | 0 | 0 | sample: C1 and C2 on node A, X auto-zeroed, C3 reset |
+| 2 | off | 0 | 1 | 0 | transfer: the OTA settles on C3 |
+| 3 to 14 | off | 0 | 1 | 1 | hold: the OTA drives the hold capacitor, Vref is read where ph falls |
+| 15 | on | 0 | 1 | 0 | node A settles, the OTA's bias is refreshed, the ADC may connect |
+
+The OTA's load and cascode gates, and leg A's gates while leg A is on, are held on capacitors, so
+that the switching of leg A cannot move the level of X between the auto-zero and the hold end.
 
 ## Results
 
