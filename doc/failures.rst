@@ -57,9 +57,10 @@ Node A itself still carried the tail of the kick at the end of the sample, about
 A's own gates are now cut from pbias and pcasc two gate delays before its switch closes and held on
 2 pF, so the kick stays inside leg A and its current is constant through the sample. The first try
 held them from the first cycle after reset, before the bias loop had started, so leg A stayed off in
-frame 0 and Vref rose to 415 mV. The gates now follow the shared bias while kick is high, and C3's
-fixed part was raised from 265 fF to 275.1 fF for the share of the kick that the held gates keep
-(leg A runs about 17 % above eight units). At tt A then moves 0.3 uV and X 2.2 uV over the last
+frame 0 and Vref rose to 415 mV. The gates now follow the shared bias while kick is high, and leg A
+runs about 17 % above eight units with the kick that the held gates keep. C1's fixed part was
+then lowered to 623.6 fF, because the ideal PTAT code had moved to about 1.4 at tt (tb/trim.py,
+ten samples), and C3's fixed part stays at 265 fF. At tt A then moves 0.3 uV and X 2.2 uV over the last
 100 ns before the clock edge that ends the sample, and Vref reads 400.0 mV.
 
 Settling window across the clock edge

@@ -6,8 +6,8 @@
 * Unit cell Cu is a 1.14 um square (2.132 fF). Every other cell is a square whose area and edge
 * together give the wanted multiple of Cu, so the arrays keep their ratios before layout.
 
-* C1, PTAT array: 668.4 fF fixed, then 10, 20 and 40 Cu
-xc1_fixed x n1 cap_cmim w=21.056u l=21.056u $ 743 fF at mid code less 3.5 steps
+* C1, PTAT array: 623.6 fF fixed, then 10, 20 and 40 Cu
+xc1_fixed x n1 cap_cmim w=20.337u l=20.337u $ 698 fF at mid code less 3.5 steps, zero drift at mid codes at tt
 xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 18 uV/K step
 xc1_bit1 x n1_b1 cap_cmim w=5.278u l=5.278u $ 20 Cu
 xc1_bit2 x n1_b2 cap_cmim w=7.487u l=7.487u $ 40 Cu
@@ -18,8 +18,8 @@ xc2_bit0 x n2_b0 cap_cmim w=2.012u l=2.012u $ 3 Cu, 13 uV/K step
 xc2_bit1 x n2_b1 cap_cmim w=2.867u l=2.867u $ 6 Cu
 xc2_bit2 x n2_b2 cap_cmim w=4.077u l=4.077u $ 12 Cu
 
-* C3, value array: 275.1 fF fixed, then 1 to 32 Cu
-xc3_fixed x n3 cap_cmim w=13.489u l=13.489u $ 275.1 fF, the value at code 0
+* C3, value array: 265 fF fixed, then 1 to 32 Cu
+xc3_fixed x n3 cap_cmim w=13.238u l=13.238u $ 265 fF, the value at code 0
 xc3_bit0 x n3_b0 cap_cmim w=1.14u l=1.14u $ 1 Cu, 0.64 % of Vref
 xc3_bit1 x n3_b1 cap_cmim w=1.633u l=1.633u $ 2 Cu
 xc3_bit2 x n3_b2 cap_cmim w=2.332u l=2.332u $ 4 Cu
