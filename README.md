@@ -77,7 +77,53 @@ that the switching of leg A cannot move the level of X between the auto-zero and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, since no block is drawn yet. All are from one run of
+`signoff run signoff/sparo.toml` inside `.ci/run`, on a fresh clone of commit 824f6f9, with SIGNOFF
+OPEN as its verdict. Rows that end in `_tt`, and the rows from cosim_order on, are this project's own.
+trim_range gives the least of ten mismatch samples at tt. A row that misses its limit at any corner
+is listed in signoff/pending with its cause. The misses at slow_cold are traced there to the bias
+current, which is 0.28 of typical at that corner.
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| vref_typical | at least 392, at most 408 | mV | 399.8 |  |  | schematic |
+| vref_corners | at least 360, at most 440 | mV | 399.8 | 356.4 | 389.3 | schematic |
+| wakeup | at most 50 | us | 33.51 | 65.51 | 49.51 | schematic |
+| recovery | at most 1.0 | mV | 0.217 | 35.27 | 0.663 | schematic |
+| active_current | at most 2.5 | uA | 1.9 |  |  | schematic |
+| powerdown_current | at most 50 | nA |  |  | 8.21 | schematic |
+| line_regulation | at most 1.0 | %/V | 0.699 | 28.92 | 0.554 | schematic |
+| drift | at most 60 | ppm/C | 12.15 | 935.5 | 117.5 | schematic |
+| drift_stretch | at most 30 (stretch) | ppm/C | 12.15 | 935.5 | 117.5 | schematic |
+| trim_range | at least 0.5 | LSB | 2.92 |  |  | schematic |
+| model_agreement | at most 1.5 |  |  |  |  | not built yet |
+| noise | at most 60 (stretch) | uVrms | 677.7 | 846.5 | 569.6 | schematic |
+| ota_phase_margin | at least 60 | deg | 90.15 | 90.24 | 89.92 | schematic |
+| ota_phase_margin_boost | at least 60 | deg | 89.99 | 90.73 | 87.85 | schematic |
+| bias_startup | at most 10 | us | 4.02 | 3.43 | 5.48 | schematic |
+| sequencer_bench | at most 0 |  |  |  |  | not built yet |
+| sequencer_unknown | at most 0 |  |  |  |  | not built yet |
+| flow_violations | at most 0 |  |  |  |  | not built yet |
+| flow_setup_slack | at least 0 |  |  |  |  | not built yet |
+| flow_hold_slack | at least 0 |  |  |  |  | not built yet |
+| cosim_order | at most 0 |  | 0 | 0 | 0 | sequencer through d_cosim |
+| ready_error | at most 0.5 | % | 0.0127 | 3.39 | 0.202 | schematic |
+| reset_order | at least 0 | ns | 96.27 | 234.0 | 54.78 | schematic |
+| adc_capture | at most 0.25 | % | 0.0117 | 0.00863 | 0.0164 | schematic |
+| p1_settling_a | at most 20 | uV | 0.3 | 39.30 | 1.3 | schematic |
+| p1_settling_x | at most 20 | uV | 2.1 | 64.50 | 7.2 | schematic |
+| ota_gain_vx | at least 60 | dB | 70.61 | 76.69 | 64.68 | schematic |
+| ota_gain_vref | at least 60 | dB | 70.54 | 76.71 | 64.70 | schematic |
+| ota_headroom | at least 50 | mV | 150.9 | 165.9 | 115.6 | schematic |
+| phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 13.87 | schematic |
+| phase_gap_p1_p2 | at least 0 | ns | 14.12 | 17.99 | 12.80 | schematic |
+| phase_gap_ph_p2 | at least 0 | ns | 1013.5 | 1016.7 | 1012.4 | schematic |
+| phase_gap_p2_p1 | at least 0 | ns | 14.21 | 18.15 | 12.85 | schematic |
+| wakeup_tt | at most 50 | us | 33.51 |  |  | schematic |
+| recovery_tt | at most 1.0 | mV | 0.217 |  |  | schematic |
+| line_regulation_tt | at most 1.0 | %/V | 0.699 |  |  | schematic |
+| drift_tt | at most 60 | ppm/C | 12.15 |  |  | schematic |
+| ready_error_tt | at most 0.5 | % | 0.0127 |  |  | schematic |
 
 ## Running
 
