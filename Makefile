@@ -18,16 +18,17 @@ build/rtl/sparo_seq.vvp: rtl/sparo_seq.sv
 # Map the sequencer to the kit's standard cells
 gates: spice/sparo_seq_gates.spice
 
+# Synthesise, then write the netlist named by the first argument
+synthesise = mkdir -p build/synth && \
+	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl && \
+	python3 synth/gates_to_spice.py build/synth/sparo_seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $(1)
+
 spice/sparo_seq_gates.spice: rtl/sparo_seq.sv synth/sparo_seq.tcl synth/gates_to_spice.py
-	@mkdir -p build/synth
-	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
-	python3 synth/gates_to_spice.py build/synth/sparo_seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	$(call synthesise,$@)
 
 # Check that the committed gate netlist is what the generator writes
 gates-check:
-	@mkdir -p build/synth
-	STDCELL=$(STDCELL) yosys -q -l build/synth/yosys.log -c synth/sparo_seq.tcl
-	python3 synth/gates_to_spice.py build/synth/sparo_seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice build/synth/regenerated.spice
+	$(call synthesise,build/synth/regenerated.spice)
 	cmp spice/sparo_seq_gates.spice build/synth/regenerated.spice
 
 # Unit tests of the project's own measurements

@@ -2,7 +2,6 @@
 """Sparo noise estimate."""
 
 import math
-import os
 import pathlib
 import shutil
 import subprocess
@@ -86,11 +85,11 @@ print ota_input
 """
 
 
-def sampled_ktc_uv(temp_c, capacitance_ff, gain=1.0):
-    """rms of kT/C noise on a capacitance, times a gain, in uV."""
+def sampled_ktc_uv(temp_c, capacitance_ff):
+    """rms of kT/C noise on a capacitance, in uV."""
     if capacitance_ff <= 0:
         raise ValueError("capacitance must be positive")
-    return 1e6 * gain * math.sqrt(BOLTZMANN * (temp_c + 273.15) / (capacitance_ff * 1e-15))
+    return 1e6 * math.sqrt(BOLTZMANN * (temp_c + 273.15) / (capacitance_ff * 1e-15))
 
 
 def charge_ktc_uv(temp_c, capacitance_ff, feedback_ff):
@@ -115,12 +114,11 @@ def total_uv(parts):
 def run_deck(folder, name, text, figures):
     """Run one deck with a single thread and return its named figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(sparo_points.kit_spiceinit(), folder / ".spiceinit")
     (folder / f"{name}.spice").write_text(text)
     print(f"run {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            env=sparo_points.ngspice_environment())
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{name}: ngspice ended with {result.returncode}")

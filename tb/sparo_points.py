@@ -98,12 +98,23 @@ def parse_figures(log_text, names):
     return found
 
 
-def prepare(settings, folder):
-    """Write the files that every point of a run shares into folder."""
-    folder.mkdir(parents=True, exist_ok=True)
+def kit_spiceinit():
+    """Return the kit's .spiceinit, which loads the device models' OSDI libraries."""
     spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not spiceinit.is_file():
         raise RuntimeError(f"no kit .spiceinit at {spiceinit}")
+    return spiceinit
+
+
+def ngspice_environment():
+    """Return the environment for one single-thread ngspice run on the kit."""
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def prepare(settings, folder):
+    """Write the files that every point of a run shares into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_spiceinit()
     vvp = ROOT / "build/rtl/sparo_seq.vvp"
     if not vvp.is_file():
         raise RuntimeError(f"the sequencer is not built: {vvp} (run make rtl)")
@@ -133,10 +144,9 @@ def run_points(settings, folder, points):
             ptat=ptat, ctat=ctat, value=value, vref_preset=f"{point['vref_preset']:.4f}",
             x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, fall=FRAME_END_FALL))
         log = open(point_folder / "point.log", "w")
-        environment_vars = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         print(f"start {point['name']} at {point['temp']:g} C, codes {ptat} {ctat} {value}", flush=True)
         process = subprocess.Popen(["ngspice", "-b", "point.spice"], cwd=point_folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment_vars)
+                                   stderr=subprocess.STDOUT, env=ngspice_environment())
         processes.append((point, process, log))
 
     results = []
