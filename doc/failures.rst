@@ -80,3 +80,27 @@ the two do not track. The unit current is 35.5 nA at slow_cold and 260 nA at fas
 126.8 nA at tt (tb/bias.spice). At slow_cold the OTA then settles too slowly for the hold to reach
 its value by the end of frame 2, and wake-up, recovery, line regulation, drift and the ready error
 miss their limits there. This is open and listed in signoff/pending.
+
+Bias tracking during boost
+--------------------------
+
+The OTA's held bias first followed the shared bias through the whole of boost. In the boost frames
+leg A's kick then reached the OTA again, the hold ended frame 1 several millivolts off, and at
+1.08 V frame 2 had not recovered by its hold end (tb/line.spice at tt read 1.26 %/V). The OTA's bias
+now follows the shared bias during kick, which covers the first sample after reset, and otherwise
+only in cycle 15.
+
+Line regulation read before settling
+------------------------------------
+
+tb/line.spice first read the low supply at the end of frame 2, right after wake-up, and the high
+supply one frame after the ramp. Both readings still held part of a settling transient (1.37 %/V at
+tt). The bench now reads the end of frame 3 at 1.08 V and the end of frame 6 at 1.32 V, two whole
+frames after the ramp (0.70 %/V at tt).
+
+Phase generator current
+-----------------------
+
+The first phase generator drew 54 nA at tt against its 50 nA budget (tb/phases.spice), because its
+delay stages switched about 0.36 pC at each group of edges. The delay devices were halved in width
+and their capacitors cut to 14 fF, which gives 43 nA with gaps of 13 to 15 ns at tt.
