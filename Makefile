@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all rtl gates gates-check test sim-main signoff clean
 
@@ -42,6 +43,20 @@ sim-main: rtl
 # Whole sign-off
 signoff: rtl
 	signoff run signoff/sparo.toml
+
+.PHONY: layout layout-plot layout-rules
+
+# Draw the kernel from the kit's PCells into build/layout/sparo_kernel.gds
+layout:
+	$(PYTHON_EXE) layout/sparo_kernel.py
+
+# Picture of the drawn kernel for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
+
+# Check the drawn kernel against LU.b and the wide-line spacing rules
+layout-rules: layout
+	$(PYTHON_EXE) layout/check_rules.py build/layout/sparo_kernel.gds --cell sparo_kernel
 
 clean:
 	rm -rf build

@@ -115,6 +115,76 @@ second review of the plan added findings 11 to 13.
        drawn block's configuration. The core is not drawn yet.
      - open, listed in signoff/pending
 
+Review of the first landed circuit
+----------------------------------
+
+The first whole circuit was read again by hand calculation, and each finding below was checked
+with runs of 420 us from enable at each corner and a supply ramp with en tied high. The findings
+continue the numbering above. Finding 14 replaces the fix of finding 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The testbenches read inside settling tails. The settled value was the mean of two early hold
+       ends, so at slow_cold Vref read 356.4 mV where it settles at 397.3 mV about 160 us later, and
+       no wake-up above 65.5 us could be printed. A dead circuit passed the wake-up figure. The
+       drift and trim points read frame 2 after a preset, which pulled a slow loop toward the
+       preset.
+     - makes wake-up, recovery, ready, Vref, line and drift figures untrue away from tt
+     - Every transient reading prints the step between its last two hold ends and gives no figure
+       when the step exceeds its share of the limit (50 uV for the settled value and for line
+       regulation, 10 uV for a drift or trim point). Wake-up is read against the settled value
+       over every hold end and needs a live Vref. Recovery is read against the hold end just
+       before each load.
+     - rows settle_main, settle_wake, settle_powerup, settle_line_low, settle_line_high,
+       settle_drift and settle_trim, and tests/test_main_readings.py on a stand-in with known
+       waveforms
+   * - 15
+     - The bias current followed VGS_hv - 2 VGS_lv and spread from 0.28 to 2.05 times typical,
+       which left the hold loop too slow at slow_cold.
+     - breaks recovery, wake-up and line regulation at slow_cold
+     - One LV device in saturation works against the subthreshold HV diode, so the current
+       follows the difference of two thresholds that track across the corners.
+     - rows bias_current_slow and bias_current_fast (tb/bias.spice)
+   * - 16
+     - Held charge leaked when hot. The bottom plate of an off code bit floated, the PMOS boost
+       pass device sat at VGS = 0 on the held cascode gate, and VGS_B was near 4 UT at 70 C.
+     - breaks drift and wake-up at fast_hot
+     - Each off bit's bottom plate is tied to vss by its own switch, the boost pass device is an
+       NMOS alone, and the core units are w=1u l=0.13u, whose higher threshold keeps VGS_B near
+       6 UT at fast_hot.
+     - rows settle_main and drift at fast_hot, and row core_vgs_b (tb/bias.spice)
+   * - 17
+     - The OTA's held bias was sampled while kick was high and the bias loop had not settled, so
+       frame 0 was lost. An enable 30 ns before a clock edge moved every hold end one cycle later,
+       and the end of frame 2 then fell near 50 us.
+     - breaks wake-up
+     - The sequencer's reset is held until bias_ok, and kick is held high during the reset, so
+       the held gates of leg A and of the OTA follow the bias as it starts. The OTA's held
+       capacitors are 0.25 pF, so one refresh in cycle 15 settles them. Vref must be in its band
+       at the end of frame 1.
+     - rows wakeup (tb/main.spice) and wakeup_early (tb/wake.spice, enable 30 ns before a clock
+       edge)
+   * - 18
+     - With en tied high and the supply ramped from 0 V to 1.08 V in 10 us at slow_cold, the bias
+       never started, Vref stayed below 3 mV and ready rose at 42.5 us.
+     - breaks the circuit and makes ready false
+     - The bias block starts itself whenever its loop is dead, with no kick, and its bias_ok
+       holds the sequencer in reset, so ready can rise only once the bias runs.
+     - row powerup_ready_error (tb/powerup.spice) at every corner
+   * - 19
+     - A bias device was 26 um long, beyond the model's valid range of 0.13 to 10 um.
+     - makes a figure untrue
+     - Long devices are series stacks of devices within range.
+     - tests/test_device_sizes.py reads every netlist in spice/ and fails on a size out of range
+
 Changes after the review
 ------------------------
 
@@ -128,3 +198,14 @@ log with the runs that showed them, and have not been through an independent rev
 * The ADC connects in cycle 15 rather than cycle 1, so that the first hold end at least 30 us
   after a load comes before the next load.
 * The core devices are w=1u l=0.5u in weak inversion, and C1, C2 and C3 were resized for them.
+
+The fixes of findings 14 to 19 changed the architecture again, and have not been through an
+independent review either:
+
+* The bias loop sets its current with one LV stack against the HV diode, starts itself, and gives
+  bias_ok, which holds the sequencer in reset and is latched until en falls.
+* kick is held high while the sequencer is in reset.
+* The core units are w=1u l=0.13u, and C1, C2 and C3 are whole numbers of one unit cell.
+* The OTA's boost pass device is an NMOS alone, and its held capacitors are 0.25 pF.
+* Every off code bit's bottom plate is tied to vss.
+* The testbenches connect the ADC from the circuit's own frame signals.

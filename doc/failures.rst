@@ -75,11 +75,37 @@ at tt).
 Bias current at the process corners
 -----------------------------------
 
-The self-biased loop sets its current from the difference between an HV and an LV threshold, and
-the two do not track. The unit current is 35.5 nA at slow_cold and 260 nA at fast_hot against
-126.8 nA at tt (tb/bias.spice). At slow_cold the OTA then settles too slowly for the hold to reach
-its value by the end of frame 2, and wake-up, recovery, line regulation, drift and the ready error
-miss their limits there. This is open and listed in signoff/pending.
+The first self-biased loop set its current from VGS_hv - 2 VGS_lv, and the unit current was
+35.5 nA at slow_cold and 260 nA at fast_hot against 126.8 nA at tt (tb/bias.spice). At slow_cold
+the OTA then settled too slowly for the hold to reach its value. The loop now sets its current
+where one LV stack in saturation, on the gate of the subthreshold HV diode, carries the unit
+current, so the current follows two thresholds that move together. tb/bias.spice gives 123.4,
+124.5 and 103.8 nA at tt, slow_cold and fast_hot. The attempts on the way are below.
+
+* A strong start-up released by a detector on the HV diode's gate overshot 14 times, pulled pcasc
+  to 40 mV, and raised bias_ok before the current had settled, because the HV gate lags pbias.
+  The start-up is now released by a current comparator (sense).
+* A start-up current mirrored from the weak detector took 3 to 4 us before any current flowed,
+  because pbias carries about 2 pF, and 4 pF with leg A's held gates. The pulls are now strong,
+  with a fast release.
+* A start-up that pulled pbias and pcasc into the HV gate node lost strength to the HV body
+  effect, and fooled its own detector. pcasc is now pulled to vss by its own device.
+* Without a cascode, the detector's PMOS released while pcasc was still high and the units
+  carried nothing. It is now cascoded by pcasc.
+* bias_ok floated to about 0.7 of the supply below 0.45 V on a supply ramp. A wider HV pull-down
+  and 14 fF to vss hold it low.
+* In the whole circuit at slow_cold, the first kick connected the OTA's held bias capacitors, which
+  sat at vdd, to pbias and pcasc. The current dipped, bias_ok fell, and the sequencer was reset a
+  second time 10 us later. bias_ok is now latched until en falls, and kick is held high while the
+  sequencer is in reset, so the held gates follow the bias as it starts.
+* Nine HV devices of the first cut were 0.15 um wide, below the HV models' least width of
+  0.30 um, which tests/test_device_sizes.py found. They are now 0.3 um wide with twice the length
+  or twice the stack.
+
+The new loop has a temperature coefficient of its own, about -0.85 %/K at tt (154, 123 and 85 nA
+at 0, 27 and 70 C), where the old loop had +0.14 %/K. The corners look flat because process and
+temperature cancel there. At the crossings the current reaches 0.54 of typical (slow and hot) and
+1.5 times typical (fast and cold).
 
 Bias tracking during boost
 --------------------------
@@ -104,3 +130,108 @@ Phase generator current
 The first phase generator drew 54 nA at tt against its 50 nA budget (tb/phases.spice), because its
 delay stages switched about 0.36 pC at each group of edges. The delay devices were halved in width
 and their capacitors cut to 14 fF, which gives 43 nA with gaps of 13 to 15 ns at tt.
+
+Corner supply overridden by the testbenches
+-------------------------------------------
+
+Every deck defined its own ``.param vdd=1.2`` and ``.param vdrive=1.2``. The sign-off command
+writes the corner's values first, and a later ``.param`` of the same name wins in ngspice, so every
+earlier run at slow_cold and fast_hot used a 1.2 V supply. The decks now take vdd and vdrive from
+the corner and define neither. Every figure at slow_cold and fast_hot before this change is void.
+
+Second transient in one deck
+----------------------------
+
+The wake-up bench first ran a second transient after ``alterparam`` and ``reset`` for the early
+enable. ngspice then printed "This VVP simulation has already run and can not be reused", and the
+sequencer stayed dead in the second run. A second d_cosim instance in one deck fails the same way.
+The early enable is now a deck of its own (tb/wake.spice), which runs the same frame testbench
+body with en 30 ns before a clock edge, and has a row of its own under the same 50 us limit.
+
+Frame timing moved by the bias start
+------------------------------------
+
+Once the sequencer waits for bias_ok, cycle 0 of frame 0 starts one to two cycles later at the
+slow corner than at the fast one, and ADC loads placed at fixed times would land in the wrong
+cycle. The testbenches now connect the ADC from the circuit's own frame signals: an ADC host built
+from XSPICE gates connects in cycle 15 (core_on high and sample low) inside a window that holds
+exactly one cycle 15, and the bench prints the frame of every connection and gives no recovery
+figure when one is off.
+
+Operating point of the bias block
+---------------------------------
+
+The start-up and run detector give the new bias block more than one DC solution. In tb/ota.spice
+gmin and source stepping failed at slow_cold, the transient operating point landed in a dead
+state, and at tt the floor search jumped between two bias states (floor 221 or 362 mV from one
+run to the next). A set of .nodeset levels did not help. The OTA and noise testbenches now run the
+real bias block in a 30 us transient first, read pbias and pcasc at 28 and 30 us (no figure when
+either moved more than 1 mV), then power the bias block down and solve their operating points
+with pbias and pcasc on ideal sources at those levels. Switching only the enable off did not
+converge, so the bias block has a supply of its own that is switched off too.
+
+OTA noise input halved
+----------------------
+
+The OTA noise deck coupled its input to X through 1 F against 1 F from X to ground, so X carried
+half the input and the input-referred noise read twice the OTA's own. The capacitor to ground is
+now 1 mF.
+
+Core VGS_B at the hot corner
+----------------------------
+
+The w=1u l=0.5u core units sat near 83 mV (2.8 UT) in leg B at fast_hot, where the diode's drain
+term bends the difference VGS_A - VGS_B. The units are now w=1u l=0.13u, whose higher threshold
+puts VGS_B at 159 mV (5.4 UT) at fast_hot in tb/bias.spice. The threshold of the short channel
+spreads more over the corners (VGS_A 370, 453 and 269 mV at tt, slow_cold and fast_hot), and with
+a bias current that no longer tracks the threshold, Vref at mid codes spreads further too.
+
+Drawn kernel
+------------
+
+The first drawn kernel failed the kit's deck on five rules, each mended in layout/sparo_kernel.py:
+
+* NBL.a, 8 errors: the deck grows a buried layer 1 um inside a wide NWell, which met the end
+  taps' own in a 0.94 um sliver. The row well now reaches 1.3 um past the taps.
+* M1.d, 42 errors: the drain via pads were 0.078 um2 against 0.09 um2. They are 0.25 by 0.38 um.
+* MIM.f, 625 errors: a 1.14 um square is 1.2996 um2, under the kit's 1.30 um2. The unit cell is
+  now 1.145 by 1.14 um in the schematic and the layout.
+* TM1.a, 4 errors: the top-plate straps of the larger capacitors left a 0.1 um step at the plate
+  edge. The strap now lies inside the plate's height.
+* TV1.a, 1 error: the pad at X fell off the 5 nm grid.
+
+The extracted array first coupled X to C1's bottom plates with 0.31 fF a unit against 0.28 fF to
+the others, a 1.3 % error in C1/C3, because X's trunk ran 57 um beside C1's and a TopMetal1 sheet
+covered the plate margins. X's trunk now sits at the edge of the strip, shielded by vss, and each
+row of the array has its own TopMetal1 strip, which gives 0.229 to 0.233 fF a unit for every net.
+
+Frame 0 lost to the first kick
+------------------------------
+
+With the new bias, the first hold end after enable read 24 mV at tt (tb/main.spice on the
+extracted kernel). The OTA's held bias capacitors sat at vdd from power-down, and the first kick
+dumped their charge onto pbias. kick is now also high while the sequencer is in reset, and the
+OTA's two held capacitors are 0.25 pF instead of 1 pF, so that one refresh in cycle 15 settles
+them. Frame 0 then ended at 389 mV and frame 1 within 0.1 mV of the settled value at tt, on the
+kernel's schematic.
+
+Settled value at slow_cold
+--------------------------
+
+A first recentring for zero drift at tt left Vref at mid codes 476.3 mV at slow_cold against the
+specification's 440 mV (tb/main.spice on the schematic kernel), while tt gives 399.9 mV and
+fast_hot 380.5 mV. VGS_A - VGS_B reads about 114 mV at slow_cold where a constant current into
+the same devices gives about 81 mV. Leg A's held-gate capacitors were raised from 2 pF to 6 pF
+to test a turn-on kick as the cause, and Vref at slow_cold moved only from 490.8 to 489.7 mV, so
+the change was taken back. The cause is open, and the row is listed in signoff/pending.
+
+Frame-to-frame wander on the extracted kernel
+---------------------------------------------
+
+On the kernel's extracted netlist Vref moved 0.9 to 1.6 mV from one hold end to the next at tt
+(406.8, 405.2 and 406.1 mV in frames 2 to 4), where the schematic moves less than 0.06 mV, and a
+run with reltol 1e-5 gave the same values, so it is no integration error. Core node A moved by up
+to 0.8 mV between samples, so leg A's current changes from frame to frame. The extraction couples
+leg A's held cascode gate to its own drain (5.9 fF) and to its held source gate (10 fF), and the
+OTA's held bias to the boost cascode gates (15 fF). The cause is not found yet, and the
+whole-circuit testbenches simulate the kernel's schematic until it is.

@@ -53,16 +53,16 @@ xswitch_b feed_b en core_b vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1
 * Core diodes
 * Twelve equal units, 4 for leg A and 8 for leg B, so W_B = 2 W_A and the density ratio is 16.
 * Instances alternate A and B in the order of a common-centroid row (B A B B A B B A B B A B).
-xunit_b0 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak inversion, with VGS_B above 4 UT at 70 C
-xunit_a0 core_a core_a vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ VGS_A 0.248 V at 1.0 uA
-xunit_b1 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b2 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a1 core_a core_a vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b3 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b4 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a2 core_a core_a vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b5 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b6 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_a3 core_a core_a vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
-xunit_b7 core_b core_b vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b0 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ short channel, its higher threshold keeps VGS_B near 6 UT at fast_hot
+xunit_a0 core_a core_a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ VGS_A about 0.36 V at 1.0 uA
+xunit_b1 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b2 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_a1 core_a core_a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b3 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b4 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_a2 core_a core_a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b5 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b6 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_a3 core_a core_a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
+xunit_b7 core_b core_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit
 .ends sparo_core

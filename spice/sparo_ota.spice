@@ -24,11 +24,9 @@ xboost_source boost_source bias_held vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.
 xboost_casc out boost_casc boost_source vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ unit cascodes
 
 * Boost switch on the cascode gates
-* The boost inverter sits on vdd, which stays up in power-down, so it is HV to keep its leakage low.
-xboost_inv_p boost_b boost vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
-xboost_inv_n boost_b boost vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
-xboost_pass_n casc_held boost boost_casc vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gates only, longer for low leakage into pcasc
-xboost_pass_p casc_held boost_b boost_casc vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes pcasc at slow_cold
+* An NMOS alone passes the cascode level, which sits well below vdd less a threshold. A PMOS pass
+* device would sit at VGS = 0 against the boost gates pulled to vdd and leak into the held node.
+xboost_pass casc_held boost boost_casc vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gates only, longer for low leakage into casc_held
 xboost_off boost_casc boost vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the boost cascodes off
 
 * Held bias
@@ -41,8 +39,8 @@ xtrack_bias_n pbias track bias_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as
 xtrack_bias_p pbias trackb bias_held vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pbias near vdd
 xtrack_casc_n pcasc track casc_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, little charge
 xtrack_casc_p pcasc trackb casc_held vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pcasc near vdd
-xhold_bias bias_held vdd cap_cmim w=25.77u l=25.77u $ 1 pF to vdd, so the held gate follows the supply
-xhold_casc casc_held vdd cap_cmim w=25.77u l=25.77u $ 1 pF to vdd
+xhold_bias bias_held vdd cap_cmim w=12.9u l=12.9u $ 0.25 pF to vdd, with the gates a refresh settles within cycle 15
+xhold_casc casc_held vdd cap_cmim w=12.9u l=12.9u $ 0.25 pF to vdd
 
 * Power-down
 * pbias and pcasc at vdd already stop every branch once the held gates have tracked them. The cascode gate is grounded too, so the stack

@@ -4,6 +4,8 @@
 + seq_kick seq_boost seq_core_on seq_sample seq_hold seq_ready kick boost core_on sample hold ready
 + ptat_sel2 ptat_sel1 ptat_sel0 ctat_sel2 ctat_sel1 ctat_sel0
 + value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0 p1 p1e p2 ph leg_on
++ ptat_selb2 ptat_selb1 ptat_selb0 ctat_selb2 ctat_selb1 ctat_selb0
++ value_selb5 value_selb4 value_selb3 value_selb2 value_selb1 value_selb0 bias_ok
 
 * Buffer en on vdd
 xen_n_n en_n en vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pulls the header gate down in a few ns
@@ -27,11 +29,15 @@ xrail_good_p rail_good rail_low vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.
 xrail_good_n rail_good rail_low vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset of the delay
 xrail_good_c rail_good vss cap_cmim w=5.7u l=5.7u $ 50 fF for the delay
 
-* Release reset_n from en and rail_good
-xreset_nand_na reset_nand en_hv reset_mid vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair
-xreset_nand_nb reset_mid rail_good vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair
+* Release reset_n from en, rail_good and bias_ok
+* bias_ok holds the sequencer in reset until the bias loop runs, so a slow supply ramp with en tied
+* high cannot start the frame and raise ready while the analog blocks are still dead.
+xreset_nand_na reset_nand en_hv reset_mid vss sg13_hv_nmos w=0.9u l=0.45u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ series of three
+xreset_nand_nb reset_mid rail_good reset_low vss sg13_hv_nmos w=0.9u l=0.45u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ series of three
+xreset_nand_nc reset_low bias_ok vss vss sg13_hv_nmos w=0.9u l=0.45u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ series of three
 xreset_nand_pa reset_nand en_hv vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
 xreset_nand_pb reset_nand rail_good vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
+xreset_nand_pc reset_nand bias_ok vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
 xreset_n_n reset_n reset_nand vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a few flop reset pins plus wire
 xreset_n_p reset_n reset_nand vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a few flop reset pins plus wire
 
@@ -51,64 +57,68 @@ xclk_out_n clk_buf clk_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p 
 xclk_out_p clk_buf clk_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ clock pins of the sequencer flops
 
 * Buffer the PTAT code
-xptat2_in_n ptat2_n ptat_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xptat2_in_p ptat2_n ptat_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xptat2_out_n ptat_sel2 ptat2_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xptat2_out_p ptat_sel2 ptat2_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xptat1_in_n ptat1_n ptat_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xptat1_in_p ptat1_n ptat_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xptat1_out_n ptat_sel1 ptat1_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xptat1_out_p ptat_sel1 ptat1_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xptat0_in_n ptat0_n ptat_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xptat0_in_p ptat0_n ptat_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xptat0_out_n ptat_sel0 ptat0_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xptat0_out_p ptat_sel0 ptat0_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xptat2_in_n ptat_selb2 ptat_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xptat2_in_p ptat_selb2 ptat_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xptat2_out_n ptat_sel2 ptat_selb2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xptat2_out_p ptat_sel2 ptat_selb2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xptat1_in_n ptat_selb1 ptat_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xptat1_in_p ptat_selb1 ptat_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xptat1_out_n ptat_sel1 ptat_selb1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xptat1_out_p ptat_sel1 ptat_selb1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xptat0_in_n ptat_selb0 ptat_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xptat0_in_p ptat_selb0 ptat_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xptat0_out_n ptat_sel0 ptat_selb0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xptat0_out_p ptat_sel0 ptat_selb0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
 
 * Buffer the CTAT code
-xctat2_in_n ctat2_n ctat_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xctat2_in_p ctat2_n ctat_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xctat2_out_n ctat_sel2 ctat2_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xctat2_out_p ctat_sel2 ctat2_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xctat1_in_n ctat1_n ctat_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xctat1_in_p ctat1_n ctat_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xctat1_out_n ctat_sel1 ctat1_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xctat1_out_p ctat_sel1 ctat1_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xctat0_in_n ctat0_n ctat_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xctat0_in_p ctat0_n ctat_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xctat0_out_n ctat_sel0 ctat0_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xctat0_out_p ctat_sel0 ctat0_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xctat2_in_n ctat_selb2 ctat_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xctat2_in_p ctat_selb2 ctat_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xctat2_out_n ctat_sel2 ctat_selb2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xctat2_out_p ctat_sel2 ctat_selb2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xctat1_in_n ctat_selb1 ctat_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xctat1_in_p ctat_selb1 ctat_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xctat1_out_n ctat_sel1 ctat_selb1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xctat1_out_p ctat_sel1 ctat_selb1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xctat0_in_n ctat_selb0 ctat_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xctat0_in_p ctat_selb0 ctat_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xctat0_out_n ctat_sel0 ctat_selb0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xctat0_out_p ctat_sel0 ctat_selb0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
 
 * Buffer the value code
-xvalue5_in_n value5_n value_code5 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue5_in_p value5_n value_code5 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue5_out_n value_sel5 value5_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue5_out_p value_sel5 value5_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xvalue4_in_n value4_n value_code4 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue4_in_p value4_n value_code4 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue4_out_n value_sel4 value4_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue4_out_p value_sel4 value4_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xvalue3_in_n value3_n value_code3 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue3_in_p value3_n value_code3 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue3_out_n value_sel3 value3_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue3_out_p value_sel3 value3_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xvalue2_in_n value2_n value_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue2_in_p value2_n value_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue2_out_n value_sel2 value2_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue2_out_p value_sel2 value2_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xvalue1_in_n value1_n value_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue1_in_p value1_n value_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue1_out_n value_sel1 value1_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue1_out_p value_sel1 value1_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
-xvalue0_in_n value0_n value_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
-xvalue0_in_p value0_n value_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
-xvalue0_out_n value_sel0 value0_n vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
-xvalue0_out_p value_sel0 value0_n vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue5_in_n value_selb5 value_code5 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue5_in_p value_selb5 value_code5 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue5_out_n value_sel5 value_selb5 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue5_out_p value_sel5 value_selb5 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue4_in_n value_selb4 value_code4 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue4_in_p value_selb4 value_code4 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue4_out_n value_sel4 value_selb4 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue4_out_p value_sel4 value_selb4 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue3_in_n value_selb3 value_code3 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue3_in_p value_selb3 value_code3 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue3_out_n value_sel3 value_selb3 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue3_out_p value_sel3 value_selb3 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue2_in_n value_selb2 value_code2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue2_in_p value_selb2 value_code2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue2_out_n value_sel2 value_selb2 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue2_out_p value_sel2 value_selb2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue1_in_n value_selb1 value_code1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue1_in_p value_selb1 value_code1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue1_out_n value_sel1 value_selb1 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue1_out_p value_sel1 value_selb1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
+xvalue0_in_n value_selb0 value_code0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static pin, minimum size
+xvalue0_in_p value_selb0 value_code0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static pin, minimum size
+xvalue0_out_n value_sel0 value_selb0 vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one code switch gate
+xvalue0_out_p value_sel0 value_selb0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one code switch gate
 
 * Drive the sequencer outputs onto vdd_gated
 xkick_in_n kick_n seq_kick vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ few edges a frame, minimum size
 xkick_in_p kick_n seq_kick vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ few edges a frame, minimum size
-xkick_out_n kick kick_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ a few gates plus wire
-xkick_out_p kick kick_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a few gates plus wire
+* kick is also held high while the sequencer is in reset, so the held gates of leg A and of the OTA
+* follow the shared bias as it starts, and no charge is dumped onto it at the first kick.
+xkick_out_na kick kick_n kick_mid vss sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair, a few gates plus wire
+xkick_out_nb kick_mid reset_n vss vss sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair
+xkick_out_pa kick kick_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a few gates plus wire
+xkick_out_pb kick reset_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a few gates plus wire
 xboost_in_n boost_n seq_boost vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ few edges a frame, minimum size
 xboost_in_p boost_n seq_boost vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ few edges a frame, minimum size
 xboost_out_n boost boost_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ a few gates plus wire

@@ -2,33 +2,35 @@
 .subckt sparo_scnet vss core_a core_b x out vref p1 p1e p1eb p2 ph
 + ptat_sel2 ptat_sel1 ptat_sel0 ctat_sel2 ctat_sel1 ctat_sel0
 + value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0
++ ptat_selb2 ptat_selb1 ptat_selb0 ctat_selb2 ctat_selb1 ctat_selb0
++ value_selb5 value_selb4 value_selb3 value_selb2 value_selb1 value_selb0
 
-* Unit cell Cu is a 1.14 um square (2.132 fF). Every other cell is a square whose area and edge
-* together give the wanted multiple of Cu, so the arrays keep their ratios before layout.
+* Every array capacitor is a number of unit cells Cu, a 1.145 um by 1.14 um cap_cmim of about 2.14 fF
+* (a 1.14 um square falls 0.0004 um2 short of the kit's least MIM area),
+* so that the layout can place all three arrays in one common-centroid array.
 
-* C1, PTAT array: 623.6 fF fixed, then 10, 20 and 40 Cu
-xc1_fixed x n1 cap_cmim w=20.337u l=20.337u $ 698 fF at mid code less 3.5 steps, zero drift at mid codes at tt
-xc1_bit0 x n1_b0 cap_cmim w=3.717u l=3.717u $ 10 Cu, 18 uV/K step
-xc1_bit1 x n1_b1 cap_cmim w=5.278u l=5.278u $ 20 Cu
-xc1_bit2 x n1_b2 cap_cmim w=7.487u l=7.487u $ 40 Cu
+* C1, PTAT array: 301 Cu fixed, then 10, 20 and 40 Cu
+xc1_fixed x n1 cap_cmim w=1.145u l=1.14u m=301 $ zero drift at mid codes at tt
+xc1_bit0 x n1_b0 cap_cmim w=1.145u l=1.14u m=10 $ about 16 uV/K a step
+xc1_bit1 x n1_b1 cap_cmim w=1.145u l=1.14u m=20
+xc1_bit2 x n1_b2 cap_cmim w=1.145u l=1.14u m=40
 
-* C2, CTAT array: 240.6 fF fixed, then 3, 6 and 12 Cu
-xc2_fixed x n2 cap_cmim w=12.612u l=12.612u $ 263 fF at mid code less 3.5 steps
-xc2_bit0 x n2_b0 cap_cmim w=2.012u l=2.012u $ 3 Cu, 13 uV/K step
-xc2_bit1 x n2_b1 cap_cmim w=2.867u l=2.867u $ 6 Cu
-xc2_bit2 x n2_b2 cap_cmim w=4.077u l=4.077u $ 12 Cu
+* C2, CTAT array: 56 Cu fixed, then 3, 6 and 12 Cu
+xc2_fixed x n2 cap_cmim w=1.145u l=1.14u m=56 $ zero drift at mid codes at tt
+xc2_bit0 x n2_b0 cap_cmim w=1.145u l=1.14u m=3 $ about 16 uV/K a step
+xc2_bit1 x n2_b1 cap_cmim w=1.145u l=1.14u m=6
+xc2_bit2 x n2_b2 cap_cmim w=1.145u l=1.14u m=12
 
-* C3, value array: 265 fF fixed, then 1 to 32 Cu
-xc3_fixed x n3 cap_cmim w=13.238u l=13.238u $ 265 fF, the value at code 0
-xc3_bit0 x n3_b0 cap_cmim w=1.14u l=1.14u $ 1 Cu, 0.64 % of Vref
-xc3_bit1 x n3_b1 cap_cmim w=1.633u l=1.633u $ 2 Cu
-xc3_bit2 x n3_b2 cap_cmim w=2.332u l=2.332u $ 4 Cu
-xc3_bit3 x n3_b3 cap_cmim w=3.319u l=3.319u $ 8 Cu
-xc3_bit4 x n3_b4 cap_cmim w=4.716u l=4.716u $ 16 Cu
-xc3_bit5 x n3_b5 cap_cmim w=6.691u l=6.691u $ 32 Cu
+* C3, value array: 114 Cu fixed, then 1 to 32 Cu
+xc3_fixed x n3 cap_cmim w=1.145u l=1.14u m=114 $ 244 fF, 400 mV at mid codes at tt
+xc3_bit0 x n3_b0 cap_cmim w=1.145u l=1.14u m=1 $ 0.64 % of Vref
+xc3_bit1 x n3_b1 cap_cmim w=1.145u l=1.14u m=2
+xc3_bit2 x n3_b2 cap_cmim w=1.145u l=1.14u m=4
+xc3_bit3 x n3_b3 cap_cmim w=1.145u l=1.14u m=8
+xc3_bit4 x n3_b4 cap_cmim w=1.145u l=1.14u m=16
+xc3_bit5 x n3_b5 cap_cmim w=1.145u l=1.14u m=32
 
 * Code switches on the bottom plates
-* A bit that is off leaves its bottom plate floating, so its charge cannot change between phases.
 xsw_c1_b0 n1_b0 ptat_sel0 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 series switches still settle in ns
 xsw_c1_b1 n1_b1 ptat_sel1 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 0
 xsw_c1_b2 n1_b2 ptat_sel2 n1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 0
@@ -41,6 +43,22 @@ xsw_c3_b2 n3_b2 value_sel2 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p 
 xsw_c3_b3 n3_b3 value_sel3 n3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as bit 0
 xsw_c3_b4 n3_b4 value_sel4 n3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ larger bits, wider switch
 xsw_c3_b5 n3_b5 value_sel5 n3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as bit 4
+
+* Ground the bottom plates of the bits that are off
+* A floating bottom plate drifts with junction leakage when hot and moves X through its capacitor.
+* Each one is tied to vss while its bit is off, so the off bits only add a fixed load to X.
+xtie_c1_b0 n1_b0 ptat_selb0 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, long enough to leak little from n1
+xtie_c1_b1 n1_b1 ptat_selb1 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as bit 0
+xtie_c1_b2 n1_b2 ptat_selb2 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as bit 0
+xtie_c2_b0 n2_b0 ctat_selb0 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c2_b1 n2_b1 ctat_selb1 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c2_b2 n2_b2 ctat_selb2 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b0 n3_b0 value_selb0 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b1 n3_b1 value_selb1 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b2 n3_b2 value_selb2 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b3 n3_b3 value_selb3 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b4 n3_b4 value_selb4 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
+xtie_c3_b5 n3_b5 value_selb5 vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as C1
 
 * Sample phase: C1 and C2 on core A, C3 reset to ground
 xsw_c1_a n1 p1 core_a vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.8 pF settles in a few ns
@@ -69,10 +87,4 @@ xc_hold3 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
 xc_hold4 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
 xc_hold5 vref vss cap_cmim w=57.682u l=57.682u $ 5 pF
 
-* Estimated wire loads
-xwire_x x vss cap_cmim w=3.6u l=3.6u $ about 20 fF on the X node
-xwire_n1 n1 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C1 bottom plate
-xwire_n2 n2 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C2 bottom plate
-xwire_n3 n3 vss cap_cmim w=2.5u l=2.5u $ about 10 fF, C3 bottom plate
-xwire_out out vss cap_cmim w=3.6u l=3.6u $ about 20 fF on the OTA output
 .ends sparo_scnet

@@ -43,6 +43,8 @@ def main():
     print(f"value_code = {codes['value']}")
     for temp, vref in zip(BOX_TEMPS, vrefs):
         print(f"vref_{int(round(temp * 10)):03d}_mv = {1000 * vref:.4f}")
+    steps = [point["step_uv"] for point in (cold, hot, *readings)]
+    print(f"step_max_uv = {max(steps):.2f}")
     print(f"runs = {len(TRIM_TEMPS) + len(BOX_TEMPS)}")
     print(f"tc_ppm = {tc_ppm:.3f}")
 

@@ -8,6 +8,7 @@
 .param ten=1u
 .param tclk=1u
 .param clock_on=1
+.param en_resistance=1k
 
 * Bit k of an integer code
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
@@ -16,7 +17,7 @@
 * The clock rises at 0.5 us and every tclk after, and en rises between two edges, so cycle 0 of
 * frame 0 starts at a fixed clock edge at every corner.
 ven en_drive 0 pwl(0 0 {ten} 0 {ten+5n} {vdrive})
-ren en_drive en 1k
+ren en_drive en {en_resistance}
 vclk clk_drive 0 pulse(0 {vdrive*clock_on} 0.5u 5n 5n 495n {tclk})
 rclk clk_drive clk 1k
 

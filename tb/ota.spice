@@ -2,24 +2,36 @@
 .include ../spice/sparo_ota.spice
 .include ../spice/sparo_bias.spice
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.param vdrive=1.2
-
-* Supply and bias
-* kick stays low as in a running frame. The bias loop still finds its on state in the operating point,
-* and a dead bias shows up as VX out of range.
+* Supply and enables
+* The OTAs stay enabled throughout. Only the bias block's own supply and enable are switched.
 vsupply vdd 0 {vdd}
 ren vdd en 1k
-rkick kick 0 1k
+vbias_supply bias_vdd 0 dc 0 pwl(0 0 0.1u 0 0.2u {vdd})
+vbias_en bias_en_drive 0 dc 0 pwl(0 0 1u 0 1.005u {vdrive})
+rbias_en bias_en_drive bias_en 1k
+
 * The held bias tracks the shared bias throughout
 rtrack vdd track 1k
 rtrackb trackb 0 1k
-xbias vdd 0 en kick pbias pcasc sparo_bias
-xwire_pbias pbias vdd cap_cmim w=3.6u l=3.6u
-xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u
+
+* Bias block
+* Its levels are read at the end of a transient, which starts from an operating point with the block
+* unpowered. That is a dead start for the bias and leaves the OTA fixtures at their DC levels. The
+* block's supply rises at 0.1 us and its enable at 1 us. Both are set back to 0 V for the operating
+* points that follow, because with the enable alone gmin and source stepping fail on the
+* leakage-held nodes of its off stacks.
+xbias bias_vdd 0 bias_en bias_pbias bias_pcasc bias_ok sparo_bias
+xwire_pbias bias_pbias bias_vdd cap_cmim w=3.6u l=3.6u
+xwire_pcasc bias_pcasc bias_vdd cap_cmim w=3.6u l=3.6u
+
+* Shared bias of the OTAs
+* Ideal sources carry the levels that the bias block settled to in the transient. Its start-up and
+* run detector give the block more than one DC solution, so an operating point that includes it can
+* land in a dead state or change state from one run to the next. The values here are placeholders.
+vpbias pbias 0 {vdd-0.42}
+vpcasc pcasc 0 {vdd-0.56}
+
+* Boost levels
 rboost_low boost_low 0 1k
 vboost_drive boost_drive 0 {vdd}
 rboost_high boost_drive boost_high 1k
@@ -70,10 +82,12 @@ vprobe_boost boost_fb boost_x dc 0 ac 0
 iprobe_boost 0 boost_x dc 0 ac 0
 
 .options method=gear reltol=1e-4
+.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
 save auto_x auto_out level_x level_out normal_x normal_fb boost_x boost_fb xnormal.out xboost.out vprobe_normal#branch vprobe_boost#branch
+save bias_pbias bias_pcasc bias_ok
 
 * Keep the sweep state in the constants plot
 setplot const
@@ -85,6 +99,61 @@ let out_now = 0
 let gain_now = 0
 let index = 0
 let step_count = 31
+let pbias_level = -1
+let pcasc_level = -1
+
+* Start the bias block
+* The level servo is opened for the transient only. Its loop has no compensation and oscillates at
+* fast_hot, which stops the transient.
+echo "ota: bias transient, enable at 1 us"
+alter elevel gain = 0
+tran 10n 30u
+alter elevel gain = 10
+
+* Clear the readings first, since a failed measure keeps its old value
+let pbias_before = -1
+let pcasc_before = -1
+let pbias_end = -1
+let pcasc_end = -1
+let ok_end = -1
+
+* Read the bias levels 2 us before the end and at the end
+meas tran pbias_before find v(bias_pbias) at=28u
+meas tran pcasc_before find v(bias_pcasc) at=28u
+meas tran pbias_end find v(bias_pbias) at=30u
+meas tran pcasc_end find v(bias_pcasc) at=30u
+meas tran ok_end find v(bias_ok) at=30u
+
+* Check that the bias runs and has settled
+* bias_ok high and pbias well below vdd rule out the dead state, which is also settled.
+let ok_found = (pbias_before gt 0) and (pcasc_before gt 0) and (pbias_end gt 0) and (pcasc_end gt 0)
+let ok_running = (ok_end gt 0.5*vdd_level) and (pbias_end lt vdd_level - 0.1)
+if ok_found and ok_running
+  let pbias_step_uv = 1e6*abs(pbias_end - pbias_before)
+  let pcasc_step_uv = 1e6*abs(pcasc_end - pcasc_before)
+  print pbias_step_uv
+  print pcasc_step_uv
+else
+  echo ota: the bias block did not start and no figures
+  quit 1
+end
+if (pbias_step_uv gt 1000) or (pcasc_step_uv gt 1000)
+  echo ota: the bias levels moved by more than 1 mV over the last 2 us and no figures
+  quit 1
+end
+let pbias_mv = 1000*pbias_end
+let pcasc_mv = 1000*pcasc_end
+print pbias_mv
+print pcasc_mv
+let const.pbias_level = pbias_end
+let const.pcasc_level = pcasc_end
+destroy all
+
+* Move the OTAs onto the measured levels and power the bias block down
+alter vpbias dc = const.pbias_level
+alter vpcasc dc = const.pcasc_level
+alter vbias_en dc = 0
+alter vbias_supply dc = 0
 
 * Check the operating point
 echo ota: operating point

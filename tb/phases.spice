@@ -1,11 +1,6 @@
 * Sparo phase generator edge order
 .include ../spice/sparo_phases.spice
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2
-.param vdrive=1.2
 
 vsupply vdd 0 {vdd}
 

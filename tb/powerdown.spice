@@ -2,11 +2,6 @@
 .include ../spice/sparo.spice
 .include ../spice/sparo_seq_gates.spice
 
-.lib cornerMOSlv.lib mos_ff
-.lib cornerMOShv.lib mos_ff
-.lib cornerCAP.lib cap_bcs
-.param vdd=1.32
-.param vdrive=1.32
 .include drive.spice
 
 vsupply vdd 0 {vdd}

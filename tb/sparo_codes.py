@@ -3,13 +3,13 @@
 import math
 
 # Capacitor arrays, in fF
-# The values follow spice/sparo_scnet.spice, whose cells are sized as multiples of the unit cell.
-UNIT_FF = 2.132
-C1_FIXED_FF = 623.6
+# The unit counts follow spice/sparo_scnet.spice.
+UNIT_FF = 2.14
+C1_FIXED_FF = 301 * UNIT_FF
 C1_STEP_FF = 10 * UNIT_FF
-C2_FIXED_FF = 240.6
+C2_FIXED_FF = 56 * UNIT_FF
 C2_STEP_FF = 3 * UNIT_FF
-C3_FIXED_FF = 265.0
+C3_FIXED_FF = 114 * UNIT_FF
 C3_STEP_FF = UNIT_FF
 
 PTAT_MAX = 7

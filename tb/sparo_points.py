@@ -15,9 +15,11 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# The ph edge that ends frame 2 is the third one after wake-up, at about 52 us.
-FRAME_END_FALL = 3
-STOP_TIME = "56u"
+# Each point reads the hold ends of frames 0 to 6 and gives a figure only when the last two lie
+# within SETTLE_LIMIT_UV of each other.
+HOLD_ENDS = 7
+STOP_TIME = "128u"
+SETTLE_LIMIT_UV = 10.0
 
 POINT_DECK = """Sparo whole-circuit point
 .include {header}
@@ -30,22 +32,30 @@ POINT_DECK = """Sparo whole-circuit point
 
 vsupply vdd 0 {{vdd}}
 
-* Preset the hold and X so that frame 2 ends settled
+* Start the hold and X near their final values
 .ic v(vref)={vref_preset} v(xdut.x)={x_preset}
 .csparam vhalf={{vdd/2}}
+.csparam tclk={{tclk}}
 
 .control
 set num_threads=1
-save v(vref) v(xdut.ph) v(xdut.p1) v(xdut.core_a) v(xdut.core_b)
+save v(vref) v(xdut.ph) v(xdut.p1e) v(xdut.core_a) v(xdut.core_b)
 tran 5n {stop} uic
 
-* Read Vref where ph falls, and the core where p1 falls, in frame 2
-meas tran vref_end find v(vref) when v(xdut.ph)=$&vhalf fall={fall}
-meas tran p1_end when v(xdut.p1)=$&vhalf fall={fall}
-let t_core = p1_end - 10n
+* Read the last two hold ends
+let last = {hold_ends}
+let before = last - 1
+meas tran vref_end find v(vref) when v(xdut.ph)=$&vhalf fall=$&last
+meas tran vref_before find v(vref) when v(xdut.ph)=$&vhalf fall=$&before
+let vref_step_uv = 1e6*abs(vref_end - vref_before)
+
+* Read the core 10 ns before the clock edge that ends the last sample
+meas tran p1e_end when v(xdut.p1e)=$&vhalf fall=$&before
+let t_edge = 0.5u + floor((p1e_end - 0.5u)/tclk)*tclk
+let t_core = t_edge - 10n
 meas tran vgs_a find v(xdut.core_a) at=$&t_core
 meas tran vgs_b find v(xdut.core_b) at=$&t_core
-print vref_end vgs_a vgs_b
+print vref_end vref_step_uv vgs_a vgs_b
 .endc
 .end
 """
@@ -142,7 +152,7 @@ def run_points(settings, folder, points):
         deck.write_text(POINT_DECK.format(
             header=header, netlist=settings["SIGNOFF_NETLIST"], top=top, drive=ROOT / "tb/drive.spice",
             ptat=ptat, ctat=ctat, value=value, vref_preset=f"{point['vref_preset']:.4f}",
-            x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, fall=FRAME_END_FALL))
+            x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, hold_ends=HOLD_ENDS))
         log = open(point_folder / "point.log", "w")
         print(f"start {point['name']} at {point['temp']:g} C, codes {ptat} {ctat} {value}", flush=True)
         process = subprocess.Popen(["ngspice", "-b", "point.spice"], cwd=point_folder, stdout=log,
@@ -159,12 +169,17 @@ def run_points(settings, folder, points):
             failures.append(f"{point['name']}: ngspice ended with {code}")
             continue
         try:
-            figures = parse_figures(text, ("vref_end", "vgs_a", "vgs_b"))
+            figures = parse_figures(text, ("vref_end", "vref_step_uv", "vgs_a", "vgs_b"))
         except ValueError as error:
             failures.append(f"{point['name']}: {error}")
             continue
-        print(f"done {point['name']}: vref {1000 * figures['vref_end']:.3f} mV", flush=True)
-        results.append({"temp": point["temp"], "vref": figures["vref_end"],
+        print(f"done {point['name']}: vref {1000 * figures['vref_end']:.3f} mV, "
+              f"step {figures['vref_step_uv']:.1f} uV", flush=True)
+        if not figures["vref_step_uv"] <= SETTLE_LIMIT_UV:
+            failures.append(f"{point['name']}: not settled, the last two hold ends differ by "
+                            f"{figures['vref_step_uv']:.1f} uV (at most {SETTLE_LIMIT_UV:g})")
+            continue
+        results.append({"temp": point["temp"], "vref": figures["vref_end"], "step_uv": figures["vref_step_uv"],
                         "vgs_a": figures["vgs_a"], "vgs_b": figures["vgs_b"]})
     if failures:
         raise RuntimeError("; ".join(failures))

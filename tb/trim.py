@@ -22,6 +22,7 @@ def main():
     print(f"ptat_real = {codes['ptat_real']:.3f}")
     print(f"ctat_real = {codes['ctat_real']:.3f}")
     print(f"value_real = {codes['value_real']:.3f}")
+    print(f"step_max_uv = {max(cold['step_uv'], hot['step_uv']):.2f}")
     print(f"runs = {len(sparo_points.TRIM_TEMPS)}")
     print(f"margin_lsb = {sparo_codes.trim_margin(codes):.3f}")
 

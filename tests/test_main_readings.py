@@ -1,4 +1,4 @@
-"""Tests of the readings of the main testbench, on a stand-in with known waveforms."""
+"""Tests of the readings of the frame testbench, on a stand-in with known waveforms."""
 
 import os
 import pathlib
@@ -10,22 +10,39 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICEINIT = PDK / "libs.tech/ngspice/.spiceinit"
+MODELS = PDK / "libs.tech/ngspice/models"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
+# Stand-in timing: frame 0 starts at 8.5 us, the bench's enable crosses half its swing at 1.0025 us
+FRAME0_US = 8.5
+ENABLE_US = 1.0025
+SETTLED = 0.40002
 
-def run_main(folder, hold_end6, hold_end8, edit=None):
-    """Run tb/main.spice on the stand-in and return what it prints."""
-    deck = (ROOT / "tb/main.spice").read_text()
-    deck = deck.replace(".include ../spice/sparo.spice", f".include {CASES / 'sparo_standin.spice'}")
-    deck = deck.replace(".include drive.spice", f".include {ROOT / 'tb/drive.spice'}")
-    deck = deck.replace(".include adc.spice", f".include {ROOT / 'tb/adc.spice'}")
-    deck = deck.replace(".options", f".param hold_end6={hold_end6}\n.param hold_end8={hold_end8}\n.options", 1)
+
+def run_bench(folder, read1, read2, edit=None):
+    """Run tb/frame_bench.spice on the stand-in and return what it prints."""
+    body = (ROOT / "tb/frame_bench.spice").read_text()
+    body = body.replace(".include ../spice/sparo.spice", f".include {CASES / 'sparo_standin.spice'}")
+    for name in ("drive.spice", "adc.spice", "adc_host.spice"):
+        body = body.replace(f".include {name}", f".include {ROOT / 'tb' / name}")
+    deck = "\n".join([
+        "* stand-in run",
+        f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {MODELS / 'cornerCAP.lib'} cap_typ",
+        ".param vdd=1.2",
+        ".param vdrive=1.2",
+        body,
+        f".param read1={read1}",
+        f".param read2={read2}",
+        ".end",
+    ])
     if edit:
         deck = edit(deck)
     (folder / "main.spice").write_text(deck)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    print(f"running the main testbench on the stand-in in {folder}")
+    print(f"running the frame testbench on the stand-in in {folder}")
     result = subprocess.run(["ngspice", "-b", "main.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     figures = {}
@@ -38,21 +55,29 @@ def run_main(folder, hold_end6, hold_end8, edit=None):
 
 @pytest.fixture(scope="module")
 def first_load_worse(tmp_path_factory):
-    return run_main(tmp_path_factory.mktemp("first"), 0.4015, 0.4002)
+    return run_bench(tmp_path_factory.mktemp("first"), 0.4015, 0.4002)
 
 
-def test_value_from_hold_ends_three_and_four(first_load_worse):
-    assert first_load_worse["vref_mv"] == pytest.approx(400.5, abs=0.01)
+def test_settled_value_and_its_step(first_load_worse):
+    assert first_load_worse["vref_mv"] == pytest.approx(1000 * SETTLED, abs=1e-3)
+    assert first_load_worse["vref_step_uv"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_wakeup_at_last_entry_into_band(first_load_worse):
-    # Hold end 2 misses the band by 2.5 mV, so the circuit is awake at hold end 3 (51.5 us)
-    assert first_load_worse["wake_us"] == pytest.approx(50.5, abs=0.01)
+    # Frame 1 misses the band by 2 mV, so the circuit is awake at the hold end of frame 2
+    assert first_load_worse["wake_us"] == pytest.approx(FRAME0_US + 2 * 16 + 15 - ENABLE_US, abs=0.01)
 
 
-def test_ready_error_and_cycle(first_load_worse):
-    assert first_load_worse["ready_error_pct"] == pytest.approx(100 * 0.5 / 400.5, rel=1e-3)
-    assert first_load_worse["ready_cycle"] == pytest.approx(32.0, abs=0.01)
+def test_ready_error(first_load_worse):
+    assert first_load_worse["ready_error_pct"] == pytest.approx(100 * (0.401 - SETTLED) / SETTLED, rel=1e-3)
+    assert first_load_worse["ready_offset_us"] == pytest.approx(15.0, abs=0.02)
+
+
+def test_loads_in_their_frames(first_load_worse):
+    assert first_load_worse["load1_frame"] == 6
+    assert first_load_worse["load2_frame"] == 8
+    assert first_load_worse["load1_gap_us"] == pytest.approx(0.1, abs=0.02)
+    assert first_load_worse["read1_gap_us"] == pytest.approx(31.9, abs=0.02)
 
 
 def test_reset_after_rail(first_load_worse):
@@ -61,15 +86,9 @@ def test_reset_after_rail(first_load_worse):
 
 
 def test_settling_over_last_100ns(first_load_worse):
-    # The window ends 10 ns before the clock edge at 53.5 us
+    # The window ends 10 ns before the clock edge at 58.5 us
     assert first_load_worse["settle_a_uv"] == pytest.approx(10.0, abs=0.2)
     assert first_load_worse["settle_x_uv"] == pytest.approx(30.0, abs=0.5)
-
-
-def test_edge_step_up_to_p1e(first_load_worse):
-    # From 53.49 us to 2 ns before p1e falls at 53.5025 us
-    assert first_load_worse["edge_a_uv"] == pytest.approx(100 * 0.0105, abs=0.1)
-    assert first_load_worse["edge_x_uv"] == pytest.approx(300 * 0.0105, abs=0.3)
 
 
 def test_adc_capture_against_ratio(first_load_worse):
@@ -77,15 +96,36 @@ def test_adc_capture_against_ratio(first_load_worse):
     assert first_load_worse["adc_capture_error_pct"] == pytest.approx(100 / 30, rel=1e-3)
 
 
-def test_recovery_worst_in_both_orders(first_load_worse, tmp_path):
-    assert first_load_worse["recovery_mv"] == pytest.approx(1.0, abs=0.01)
-    second = run_main(tmp_path, 0.4002, 0.3990)
-    assert second["recovery_mv"] == pytest.approx(1.5, abs=0.01)
+def test_recovery_against_hold_end_before_each_load(first_load_worse, tmp_path):
+    # Load 1 is read against frame 6 and load 2 against frame 8, worst of both in either order
+    assert first_load_worse["recovery1_mv"] == pytest.approx(1000 * (0.4015 - SETTLED), abs=1e-3)
+    assert first_load_worse["recovery2_mv"] == pytest.approx(1.3, abs=1e-3)
+    assert first_load_worse["recovery_mv"] == pytest.approx(1.48, abs=1e-3)
+    second = run_bench(tmp_path, 0.4006, 0.3990)
+    assert second["recovery1_mv"] == pytest.approx(1000 * (0.4006 - SETTLED), abs=1e-3)
+    assert second["recovery_mv"] == pytest.approx(1.6, abs=1e-3)
 
 
-def test_missing_hold_end_prints_nothing(tmp_path):
-    # Stop before the fourth hold end, so the value cannot be read
-    figures = run_main(tmp_path, 0.4015, 0.4002,
-                       edit=lambda deck: deck.replace(".param tstop={tcycle0+129u}", ".param tstop=60u"))
+def test_unsettled_value_gives_no_figure(tmp_path):
+    # Frame 6 moves 100 uV from frame 5, twice the settling share
+    figures = run_bench(tmp_path, 0.4015, 0.4002,
+                        edit=lambda deck: deck.replace("\n.end", "\n.param settled=0.4001\n.end"))
+    assert figures["vref_step_uv"] == pytest.approx(100.0, abs=0.5)
+    for name in ("vref_mv", "wake_us", "ready_error_pct", "recovery_mv"):
+        assert name not in figures
+
+
+def test_dead_circuit_gives_no_figure(tmp_path):
+    # A 1 mohm short leaves about 0.4 mV on vref, settled but dead
+    figures = run_bench(tmp_path, 0.4015, 0.4002,
+                        edit=lambda deck: deck.replace("\n.end", "\nrdead vref 0 1m\n.end"))
+    assert "vref_mv" not in figures
+    assert "wake_us" not in figures
+
+
+def test_missing_hold_end_fails(tmp_path):
+    # Stop before the hold end of frame 6, so the settled value cannot be read
+    figures = run_bench(tmp_path, 0.4015, 0.4002,
+                        edit=lambda deck: deck.replace(".param tstop=198u", ".param tstop=60u"))
     assert "vref_mv" not in figures
     assert "recovery_mv" not in figures

@@ -31,3 +31,17 @@ def test_bad_contributions_fail():
         noise.total_uv({"a": math.nan})
     with pytest.raises(ValueError):
         noise.sampled_ktc_uv(27.0, 0.0)
+
+
+def test_selects_at_mid_codes():
+    # Codes 4, 4 and 32 set the top bit of each code, and the inverted selects follow on the next line
+    levels, inverted = noise.selects((4, 4, 32)).split("\n+ ")
+    assert levels.split() == ["high", "0", "0", "high", "0", "0", "high", "0", "0", "0", "0", "0"]
+    assert inverted.split() == ["0" if level == "high" else "high" for level in levels.split()]
+
+
+def test_selects_reject_codes_out_of_range():
+    with pytest.raises(ValueError):
+        noise.selects((8, 4, 32))
+    with pytest.raises(ValueError):
+        noise.selects((4, 4, 64))
