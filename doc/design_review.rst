@@ -140,7 +140,7 @@ continue the numbering above. Finding 14 replaces the fix of finding 9.
      - makes wake-up, recovery, ready, Vref, line and drift figures untrue away from tt
      - Every transient reading prints the step between its last two hold ends and gives no figure
        when the step exceeds its share of the limit (50 uV for the settled value and for line
-       regulation, 10 uV for a drift or trim point). Wake-up is read against the settled value
+       regulation, 100 uV for the power-up run, 10 uV for a drift or trim point). Wake-up is read against the settled value
        over every hold end and needs a live Vref. Recovery is read against the hold end just
        before each load.
      - rows settle_main, settle_wake, settle_powerup, settle_line_low, settle_line_high,

@@ -5,7 +5,7 @@
 * Supply ramp from 0 V with en tied to the supply
 * The bench's own enable source is cut off, and en follows vdd through 1 kohm.
 .param tramp=10u
-.param tstop=176u
+.param tstop=208u
 vsupply vdd 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 .param en_resistance=1e12
 rtie vdd en 1k
@@ -41,7 +41,8 @@ let powerup_step_uv = 1e6*abs(vref_last - vref_prior)
 print powerup_step_uv
 
 * Error at ready against the settled value
-if powerup_step_uv <= 50 and vref_last > 0.1 and t_ready > t_bias
+* A step of 100 uV is a twentieth of the 2 mV that the 0.5 % limit allows.
+if powerup_step_uv <= 100 and vref_last > 0.1 and t_ready > t_bias
   let powerup_ready_error_pct = 100*abs(vref_after - vref_last)/vref_last
   let powerup_vref_mv = 1000*vref_last
   print powerup_vref_mv

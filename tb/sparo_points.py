@@ -15,10 +15,10 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# Each point reads the hold ends of frames 0 to 6 and gives a figure only when the last two lie
+# Each point reads the hold ends of frames 0 to 8 and gives a figure only when the last two lie
 # within SETTLE_LIMIT_UV of each other.
-HOLD_ENDS = 7
-STOP_TIME = "128u"
+HOLD_ENDS = 9
+STOP_TIME = "160u"
 SETTLE_LIMIT_UV = 10.0
 
 POINT_DECK = """Sparo whole-circuit point
