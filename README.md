@@ -97,53 +97,70 @@ spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. All are from one run of
-`signoff run signoff/sparo.toml` inside `.ci/run`, on a fresh clone of commit 824f6f9, with SIGNOFF
-OPEN as its verdict. Rows that end in `_tt`, and the rows from cosim_order on, are this project's own.
-trim_range gives the least of ten mismatch samples at tt. A row that misses its limit at any corner
-is listed in signoff/pending with its cause. The misses at slow_cold are traced there to the bias
-current, which is 0.28 of typical at that corner.
+Every figure below comes from the schematic. The kernel is drawn and signed off on its own
+(signoff/sparo_kernel.toml, SIGNOFF PASS with DRC, LVS and its row vx_margin on the extracted
+netlist: 216.4, 211.5 and 227.9 mV at tt, slow_cold and fast_hot), but the whole-circuit testbenches
+still simulate its schematic, because on the extracted netlist Vref wanders by about 1 mV from one
+frame to the next (see the failure log and signoff/pending). All figures are from one run of
+`signoff run signoff/sparo.toml` inside `.ci/run` on a fresh clone of commit 5554f6e, whose verdict
+was SIGNOFF FAIL on one row, settle_drift, which is now listed in signoff/pending with the drift row
+it follows. The drift bench gave no figure at slow_cold, where it stops on the sign of the measured
+slopes, nor at fast_hot, where it ran out of its 30 minutes (now 60). trim_range and settle_trim
+give the worst of ten mismatch samples at tt. Rows below the phase gaps are this project's own. A
+row that misses its limit at any corner is listed in signoff/pending with its cause.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| vref_typical | at least 392, at most 408 | mV | 399.8 |  |  | schematic |
-| vref_corners | at least 360, at most 440 | mV | 399.8 | 356.4 | 389.3 | schematic |
-| wakeup | at most 50 | us | 33.51 | 65.51 | 49.51 | schematic |
-| recovery | at most 1.0 | mV | 0.217 | 35.27 | 0.663 | schematic |
-| active_current | at most 2.5 | uA | 1.9 |  |  | schematic |
-| powerdown_current | at most 50 | nA |  |  | 8.21 | schematic |
-| line_regulation | at most 1.0 | %/V | 0.699 | 28.92 | 0.554 | schematic |
-| drift | at most 60 | ppm/C | 12.15 | 935.5 | 117.5 | schematic |
-| drift_stretch | at most 30 (stretch) | ppm/C | 12.15 | 935.5 | 117.5 | schematic |
-| trim_range | at least 0.5 | LSB | 2.92 |  |  | schematic |
-| model_agreement | at most 1.5 |  |  |  |  | not built yet |
-| noise | at most 60 (stretch) | uVrms | 677.7 | 846.5 | 569.6 | schematic |
-| ota_phase_margin | at least 60 | deg | 90.15 | 90.24 | 89.92 | schematic |
-| ota_phase_margin_boost | at least 60 | deg | 89.99 | 90.73 | 87.85 | schematic |
-| bias_startup | at most 10 | us | 4.02 | 3.43 | 5.48 | schematic |
+| vref_typical | at least 392, at most 408 | mV | 399.9 |  |  | schematic |
+| vref_corners | at least 360, at most 440 | mV | 399.9 | 476.3 | 380.5 | schematic |
+| wakeup | at most 50 | us | 39.51 | 43.51 | 44.51 | schematic |
+| recovery | at most 1 | mV | 0.166 | 0.172 | 0.372 | schematic |
+| active_current | at most 2.5 | uA | 1.978 |  |  | schematic |
+| powerdown_current | at most 50 | nA |  |  | 1.966 | schematic |
+| line_regulation | at most 1 | %/V | 0.102 | 61.11 | 1.230 | schematic |
+| drift | at most 60 | ppm/C | 20.74 | no figure | no figure | schematic |
+| drift_stretch | at most 30 (stretch) | ppm/C | 20.74 | no figure | no figure | schematic |
+| trim_range | at least 0.5 | LSB | 2.016 |  |  | schematic |
+| model_agreement | at most 1.5 | mV |  |  |  | not built yet |
+| noise | at most 60 (stretch) | uVrms | 309.8 | 315.6 | 352.9 | schematic |
+| ota_phase_margin | at least 60 | deg | 90.10 | 90.96 | 89.71 | schematic |
+| ota_phase_margin_boost | at least 60 | deg | 89.85 | 93.05 | 86.47 | schematic |
+| bias_startup | at most 10 | us | 6.131 | 4.235 | 3.425 | schematic |
 | sequencer_bench | at most 0 |  |  |  |  | not built yet |
 | sequencer_unknown | at most 0 |  |  |  |  | not built yet |
 | flow_violations | at most 0 |  |  |  |  | not built yet |
 | flow_setup_slack | at least 0 |  |  |  |  | not built yet |
 | flow_hold_slack | at least 0 |  |  |  |  | not built yet |
-| cosim_order | at most 0 |  | 0 | 0 | 0 | sequencer through d_cosim |
-| ready_error | at most 0.5 | % | 0.0127 | 3.39 | 0.202 | schematic |
-| reset_order | at least 0 | ns | 96.27 | 234.0 | 54.78 | schematic |
-| adc_capture | at most 0.25 | % | 0.0117 | 0.00863 | 0.0164 | schematic |
-| p1_settling_a | at most 20 | uV | 0.3 | 39.30 | 1.3 | schematic |
-| p1_settling_x | at most 20 | uV | 2.1 | 64.50 | 7.2 | schematic |
-| ota_gain_vx | at least 60 | dB | 70.61 | 76.69 | 64.68 | schematic |
-| ota_gain_vref | at least 60 | dB | 70.54 | 76.71 | 64.70 | schematic |
-| ota_headroom | at least 50 | mV | 150.9 | 165.9 | 115.6 | schematic |
+| cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
+| ready_error | at most 0.5 | % | 0.0305 | 0.00567 | 0.0354 | schematic |
+| reset_order | at least 0 | ns | 6418.3 | 10280.9 | 10586.4 | schematic |
+| adc_capture | at most 0.25 | % | 0.0147 | 0.00398 | 0.12 | schematic |
+| p1_settling_a | at most 20 | uV | 0.4 | 0.1 | 1.100 | schematic |
+| p1_settling_x | at most 20 | uV | 3.600 | 1.500 | 5.800 | schematic |
+| ota_gain_vx | at least 60 | dB | 75.63 | 79.91 | 63.04 | schematic |
+| ota_gain_vref | at least 60 | dB | 75.76 | 79.90 | 64.02 | schematic |
+| ota_headroom | at least 50 | mV | 155.2 | 169.0 | 99.90 | schematic |
 | phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 13.87 | schematic |
 | phase_gap_p1_p2 | at least 0 | ns | 14.12 | 17.99 | 12.80 | schematic |
 | phase_gap_ph_p2 | at least 0 | ns | 1013.5 | 1016.7 | 1012.4 | schematic |
 | phase_gap_p2_p1 | at least 0 | ns | 14.21 | 18.15 | 12.85 | schematic |
-| wakeup_tt | at most 50 | us | 33.51 |  |  | schematic |
-| recovery_tt | at most 1.0 | mV | 0.217 |  |  | schematic |
-| line_regulation_tt | at most 1.0 | %/V | 0.699 |  |  | schematic |
-| drift_tt | at most 60 | ppm/C | 12.15 |  |  | schematic |
-| ready_error_tt | at most 0.5 | % | 0.0127 |  |  | schematic |
+| wakeup_early | at most 50 | us | 40.04 | 44.04 | 44.04 | schematic |
+| powerup_ready_error | at most 0.5 | % | 0.0251 | 0.00172 | 0.0598 | schematic |
+| bias_current_tt | at least 110, at most 140 | nA | 123.4 |  |  | schematic |
+| bias_current_slow | at least 92.6 | nA |  | 124.5 |  | schematic |
+| bias_current_fast | at most 246.8 | nA |  |  | 103.8 | schematic |
+| core_vgs_b | at least 148 | mV |  |  | 159.0 | schematic |
+| settle_main | at most 50 | uV | 7.200 | 5.100 | 31.20 | schematic |
+| settle_wake | at most 50 | uV | 8.000 | 5.000 | 31.80 | schematic |
+| settle_powerup | at most 100 | uV | 0.1 | 0.1 | 0.5 | schematic |
+| settle_line_low | at most 50 | uV | 8.700 | 5.100 | 11.90 | schematic |
+| settle_line_high | at most 50 | uV | 2.900 | 8.800 | 23.70 | schematic |
+| settle_trim | at most 10 | uV | 4.700 |  |  | schematic |
+| wakeup_tt | at most 50 | us | 39.51 |  |  | schematic |
+| recovery_tt | at most 1 | mV | 0.166 |  |  | schematic |
+| line_regulation_tt | at most 1 | %/V | 0.102 |  |  | schematic |
+| drift_tt | at most 60 | ppm/C | 20.74 |  |  | schematic |
+| ready_error_tt | at most 0.5 | % | 0.0305 |  |  | schematic |
 
 ## Running
 
