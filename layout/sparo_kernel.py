@@ -38,10 +38,10 @@ ROWS = [
     ("ota load", ["xota.xload_source", "xota.xload_casc", "xota.xboost_casc", "xota.xregulate_source",
                   "xota.xregulate_casc"]),
     ("ota boost", ["xota.xboost_source", "xota.xboost_off", "xota.xtrack_*_p"]),
-    ("core units", ["xcore.xunit_*", "xcore.xswitch_a", "xcore.xtrack_*_n"]),
+    ("core units", ["xcore.xunit_*", "xcore.xswitch_a", "xcore.xswitch_b", "xcore.xtrack_*_n"]),
     ("core legs", ["xcore.xsource_a", "xcore.xcasc_a", "xcore.xsource_b", "xcore.xcasc_b", "xcore.xtrack_*_p"]),
     ("thick nmos", ["xcore.xkick_inv_n", "xcore.xhold_nand_n?", "xcore.xhold_inv_n", "xcore.xdelay*_n",
-                    "xcore.xswitch_b", "xota.xen_inv_n", "xota.xen_off"]),
+                    "xota.xen_inv_n", "xota.xen_off"]),
     ("thick pmos", ["xcore.xkick_inv_p", "xcore.xhold_nand_p?", "xcore.xhold_inv_p", "xcore.xdelay*_p",
                     "xota.xen_inv_p"]),
 ]

@@ -48,7 +48,7 @@ xdelay4_n on_late on_c3 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p 
 * Leg B source, 1 unit
 xsource_b source_b pbias vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 unit, 125 nA
 xcasc_b feed_b pcasc source_b vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unit cascode
-xswitch_b feed_b en core_b vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens leg B in power-down
+xswitch_b feed_b en core_b vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ thin oxide: an HV device starves leg B at ss, 0 C and 1.08 V
 
 * Core diodes
 * Twelve equal units, 4 for leg A and 8 for leg B, so W_B = 2 W_A and the density ratio is 16.
