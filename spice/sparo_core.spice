@@ -6,9 +6,10 @@ xsource_a source_a bias_a vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p 
 xcasc_a feed_a casc_a source_a vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 8 unit cascodes
 
 * Leg A switch
-* A minimum switch is placed in series with the cascode drain, where it only steers the current, so
-* its small charge is all that reaches core_a when it closes.
-xswitch_a feed_a on_late core_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small charge, on-resistance is irrelevant
+* The switch sits in series with the cascode drain, where it only steers the current. At slow_cold
+* and 1.08 V its gate drive is about 0.6 V, and a narrower switch lifts the cascode drain out of
+* saturation.
+xswitch_a feed_a on_late core_a vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide enough to pass 1 uA with 0.6 V of gate drive at slow_cold and 1.08 V
 
 * Held gates of leg A
 * When leg A turns on, its cascode's channel charge and the source's drain swing kick its gates. The

@@ -71,10 +71,12 @@ xsw_c2_gnd n2 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xsw_c3_fb n3 p2 out vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries the frame's 132 fC
 
 * Auto-zero at X, with its half-size dummy
-* The X switch opens first (p1e), so only its own charge reaches X. The dummy takes back the half that
-* flows to X. Long channels keep the leakage of the open switch low at the hot corner.
+* The X switch opens first (p1e), so only its own charge reaches X. Most of that charge flows to the
+* OTA's output, which is the low-impedance side, so the dummy is sized for the part that reaches X
+* rather than for half. A half-size dummy moved Vref by 1.2 %/V of supply at fast_hot. The switch's
+* long channel keeps its leakage low at the hot corner.
 xsw_az x p1e out vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ low leakage into X in the hold phase
-xsw_az_dummy x p1eb x vss sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ half width absorbs the injected half
+xsw_az_dummy x p1eb x vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about a fifth of the switch area, the share of its charge that reaches X
 
 * Hold switch
 xsw_hold out ph vref vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 30 pF charges through it, 2 kohm is enough
