@@ -223,7 +223,7 @@ specification's 440 mV (tb/main.spice on the schematic kernel), while tt gives 3
 fast_hot 380.5 mV. VGS_A - VGS_B reads about 114 mV at slow_cold where a constant current into
 the same devices gives about 81 mV. Leg A's held-gate capacitors were raised from 2 pF to 6 pF
 to test a turn-on kick as the cause, and Vref at slow_cold moved only from 490.8 to 489.7 mV, so
-the change was taken back. The cause is open, and the row is listed in signoff/pending.
+the change was taken back. The cause was leg B's enable switch, below.
 
 Frame-to-frame wander on the extracted kernel
 ---------------------------------------------
@@ -235,3 +235,31 @@ to 0.8 mV between samples, so leg A's current changes from frame to frame. The e
 leg A's held cascode gate to its own drain (5.9 fF) and to its held source gate (10 fF), and the
 OTA's held bias to the boost cascode gates (15 fF). The cause is not found yet, and the
 whole-circuit testbenches simulate the kernel's schematic until it is.
+
+Leg B starved at slow_cold
+--------------------------
+
+The cause of the slow_cold misses above was leg B's enable switch. It was a thick-oxide NMOS with
+its gate on vdd, and at ss, 0 C and 1.08 V its 0.74 V of gate drive could not pass leg B's
+125 nA. The cascode drain rose to 1.06 V, and VGS_B was set by the switch instead of by the
+current (339.3 mV against 371.6 mV at 1.32 V, from saved waveforms of tb/main.spice at
+slow_cold). The switch is now a thin-oxide device of w=1u l=0.13u. Vref at slow_cold then read
+401.6 mV at 1.08 V (signoff sim of tb/main.spice on the schematic, run m1_slow_cold).
+
+Line regulation at slow_cold and fast_hot
+-----------------------------------------
+
+With leg B mended, tb/line.spice on the schematic gave 4.9 %/V at slow_cold and 1.32 %/V at
+fast_hot. Saved waveforms at 1.08 V and 1.32 V split each shift into the core's part and the
+charge that reaches X.
+
+* At slow_cold leg A's switch (w=0.3u) had the same problem as leg B's, and its drain sat at
+  0.96 V at 1.08 V, so VGS_A moved 1.9 mV with the supply. The switch is now w=2u.
+* At fast_hot the core moved less than 0.1 mV, and the rest came from the auto-zero switch and
+  its dummy. Runs with no dummy, the half-width dummy and a full-width dummy gave +0.70, -1.24
+  and -3.0 %/V. Most of the switch's channel charge flows to the OTA's output, so a half-width
+  dummy takes back more than reached X, by an amount that grows with the gate swing. The dummy is
+  now w=0.15u l=0.13u, about a fifth of the switch's area.
+
+Hand runs of 100 us on the schematic then gave 0.50, 0.41 and 0.38 %/V at tt, slow_cold and
+fast_hot, read at the hold end of frame 4.
