@@ -189,7 +189,7 @@ Changes after the review
 ------------------------
 
 The runs of the first whole circuit led to the changes below. They are recorded in the failure
-log with the runs that showed them, and have not been through an independent review.
+log with the runs that showed them, and are reviewed in the section below.
 
 * The hold phase ends at cycle 14 instead of 15, so Vref is read before leg A turns on.
 * The OTA's load and cascode gates are held from the sample to the next hold end, and follow the
@@ -199,8 +199,8 @@ log with the runs that showed them, and have not been through an independent rev
   after a load comes before the next load.
 * The core devices are w=1u l=0.5u in weak inversion, and C1, C2 and C3 were resized for them.
 
-The fixes of findings 14 to 19 changed the architecture again, and have not been through an
-independent review either:
+The fixes of findings 14 to 19 changed the architecture again, and are reviewed in the section
+below as well:
 
 * The bias loop sets its current with one LV stack against the HV diode, starts itself, and gives
   bias_ok, which holds the sequencer in reset and is latched until en falls.
@@ -209,3 +209,218 @@ independent review either:
 * The OTA's boost pass device is an NMOS alone, and its held capacitors are 0.25 pF.
 * Every off code bit's bottom plate is tied to vss.
 * The testbenches connect the ADC from the circuit's own frame signals.
+
+Review of the changes
+---------------------
+
+This review covers both lists above and the three switch changes that followed them: leg B's enable
+switch became a thin-oxide sg13_lv_nmos of w=1u l=0.13u, leg A's switch was widened to w=2u, and
+the auto-zero dummy became w=0.15u l=0.13u. It was done by reading the netlists in spice/, the
+sequencer in rtl/, the ADC host of the testbenches, the failure log, the pending list and the
+history of the last commits, and by hand calculation. The figures it starts from are the
+project's own: the results table in the README (CI run of 5554f6e), the failure log's runs after the
+switch changes, and the CI run of 90d810a, after which no locked circuit row is pending.
+
+Where a hand estimate depended on a leakage current that cannot be calculated by hand, the current
+was taken from operating-point runs of single kit devices (ngspice, one thread), and nothing else
+was simulated. These runs were:
+
+* sg13_lv_nmos w=0.3u l=0.3u and w=1u l=0.13u at VGS = 0 with VDS at core_b's level, and the core
+  unit as a diode at that level, at ff 70 C, ff 0 C and tt 70 C.
+* The three sg13_lv_pmos whose gates sit on the OTA's held bias (load, boost load and regulating
+  source), with the load at 1 uA, at ff 70 C and 1.32 V, tt 27 C and 1.2 V, ss 0 C and 1.08 V,
+  and at ff 0 and 35 C and tt 0 and 70 C.
+* The auto-zero dummy's gate current at ff 70 C and 1.32 V.
+
+No block or whole-circuit testbench was run, so no finding below is verified by simulation. The
+layout and the extracted kernel were not reviewed. The sequencer's own bench does not exist yet,
+so the RTL was traced by hand only.
+
+The hand calculations use the following values:
+
+* C3 = 141 Cu at value code 27, C1 = 331 Cu and C2 = 65 Cu at TC codes 3, so C1/C3 = 2.35,
+  (C1 + C2)/C3 = 2.81, and Ctotal/C3 is about 4.0 with 50 fF of parasitics at X.
+* 1.08 V at slow_cold and 1.32 V at fast_hot.
+* Leg B at fast_hot carries one bias unit (103.8 nA), which is 13 nA per core unit at
+  VGS_B = 159 mV (13.0 nA in the device run).
+* The kit's LV MOS models give 1.5 V as the maximum drain-source voltage, and 1.6 V on every
+  terminal pair in their operating-area parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case or change checked
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Leg B's switch in thin oxide. At slow_cold the switch sees 1.08 - 0.37 = 0.71 V of gate
+       drive with 0.37 V of source-bulk bias. The core unit of the same size carries 15.6 nA at
+       0.37 V, and the switch has about 0.28 V more effective drive after body effect, so it
+       could carry microamps. At 125 nA its drop is about 1 mV, and the cascode stays saturated.
+       The HV switch it replaces had about 0.74 V, close to the 727 mV that an HV diode needs for
+       125 nA at ss and 0 C before body effect, which fits the starved leg in the failure log.
+       Every terminal of the new switch stays between vss and vdd, so its oxide sees at most
+       1.32 V, within the kit's 1.5 V. In power-down the switch is in
+       series with two LV PMOS at VSG = 0, which set the leakage.
+     - none found
+     - none needed
+     - rows vref_corners and line_regulation at slow_cold and powerdown_current at fast_hot,
+       CI run of 90d810a
+   * - 21
+     - Leg A's switch at w=2u. At slow_cold VGS_A is about 0.45 V, so the switch has
+       1.08 - 0.45 = 0.63 V of gate drive, less about 70 mV of body effect. A core unit carries
+       about 290 nA at 0.45 V, so two units' width with 0.1 V more drive reaches roughly 5 uA in
+       saturation, four times leg A's 1.17 uA, with a drop of about UT ln(1/(1 - 0.23)) = 6 mV.
+       The old w=0.3u switch reached under 1 uA, below leg A's current, which fits the 0.96 V
+       drain in the failure log. The switch's channel charge is now about 2 fC at fast_hot. It
+       reaches core_a only at turn-off, and turn-off follows p1's fall by the leg_on gate and four
+       HV inverters, so C1 and C2 have already left node A. At ff 70 C the open switch leaks a
+       few nanoamps into core_a, which then rests a few tens of millivolts above 0 V. core_a is no
+       held node.
+     - none found
+     - none needed
+     - rows p1_settling_a and line_regulation at slow_cold
+   * - 22
+     - The auto-zero dummy at w=0.15u l=0.13u, 0.22 of the switch's gate area. One femtofarad of
+       net gate or coupling capacitance that swings with the supply between the auto-zero and the
+       hold end moves Vref by 1 fF/C3, which is 3.3 mV/V or 0.83 %/V. The three runs in the failure
+       log (+0.70, -1.24 and -3.0 %/V) put the null near 0.18 of the switch's area, so the size
+       fits. Three hazards remain. (a) The dummy (l=0.13u) and the switch (l=0.3u) have different
+       thresholds, so their fixed charges cancel only at one corner. The rest is an offset that
+       the value code trims. (b) The split of the switch's charge depends on the OTA's gm, which
+       is four times higher in boost, so frames 0 and 1 carry a different residual, bounded by
+       0.2 x 0.45 fC / C3 = 0.3 mV. That is well inside the 0.5 % band at the end of frame 1.
+       (c) The null was tuned on the schematic. On the extracted kernel, 0.5 fF of net coupling
+       from p1, p2 or ph to X (each phase carries about 10 fF of wire to the arrays) adds
+       0.4 %/V, which would double today's 0.4 to 0.5 %/V. The dummy's own gate current into X
+       in the hold is 1.5 pA at fast_hot (device run), about 65 uV on Vref, less than before.
+     - line regulation margin on the extracted core unknown
+     - On the layout, route p1e and p1eb symmetrically to X, and keep p1, p2 and ph off X behind
+       vss. Check the null again on the extracted kernel.
+     - row line_regulation on the schematic; on the extracted kernel open (extracted_benches in
+       signoff/pending)
+   * - 23
+     - The hold ends at cycle 14, so Vref is read before leg A turns on. hold and core_on change
+       on the same clock edge. ph falls four LV stages after it (two pin buffers, the NAND and its
+       inverter), and on_late rises eight stages after it (two pin buffers, the leg_on gate and
+       inverter, and four HV inverters). Leg A's held gates keep its turn-on kick off pbias and
+       therefore off leg B, and track waits for phb. The order holds, with a margin of a few gate
+       delays.
+     - none found
+     - none needed
+     - no row prints the delay from ph's fall to on_late's rise. tb/phases.spice could print it
+       beside the four gaps.
+   * - 24
+     - The OTA's load and cascode gates are held from the sample to the hold end, now on 0.25 pF.
+       The held node bias_held drives 136 um2 of thin-oxide PMOS gate (load 32, boost load 96,
+       regulating source 8). Their gate tunnelling at the 1 uA operating point is 122 pA at
+       fast_hot, 58 pA at tt and 29 pA at slow_cold (device runs). With 0.25 pF plus about 0.6 pF
+       of gate in weak inversion, bias_held rises 1.9 mV at fast_hot in the 13 us from the
+       auto-zero to the hold end (0.9 mV at tt). The OTA's current falls about 5 %, and VX falls
+       by about the same 1.9 mV, because input and load have similar slope factors. Ctotal/C3
+       makes that about -7.5 mV on Vref at fast_hot, -3.6 mV at tt and -1.8 mV at slow_cold.
+       At the fast corner it moves from -5.9 mV at 0 C to -7.5 mV at 70 C, which is -23 uV/K
+       before trim. The rows include it, because the kit's models carry gate current.
+       The hazard is that the reference then depends on the tunnelling model and on the clock
+       period. The change from 1 pF to 0.25 pF roughly doubled the effect. Leg A's held gates see
+       the same leakage for only 3 us on 2 pF, under 0.15 mV.
+     - eats value and TC trim range; Vref depends on gate leakage
+     - Give xboost_source its own gate node, switched to bias_held in boost and to vdd otherwise.
+       This removes 70 % of the leakage. Return the held capacitors to about 1 pF, since kick now
+       tracks through the reset, which was the reason for 0.25 pF. The offset falls to about
+       1.6 mV at fast_hot. The refresh in cycle 15 must still settle, because pbias has a time
+       constant near 0.8 us.
+     - rows vref_corners and drift (schematic, gate current modelled). The sensitivity is open.
+   * - 25
+     - The new bias loop falls with temperature, about -0.85 %/K at tt. The failure log gives
+       0.54 of typical at ss and 70 C. Recovery is a single settling of the 12.9 mV droop over
+       the 24 us that the hold is closed. A time constant that scales with C_hold/(I gm/Id), with
+       the slow and fast capacitor corners at +-10 %, reproduces the CI figures (0.16 and
+       0.37 mV against 0.172 and 0.372 mV at slow_cold and fast_hot from 0.166 mV at tt). The same
+       scaling gives 0.93 mV at tt and 70 C, and 2.0 mV at ss and 70 C, where tau is about 13 us.
+       The drift row runs every corner at 70 C, so ss at 70 C is inside the specification's
+       range. No locked row reads recovery there, because process and temperature cancel at
+       slow_cold and fast_hot.
+     - likely breaks recovery at ss and 70 C, marginal at tt and 70 C (estimate)
+     - Run tb/main.spice at ss and at tt at 70 C and 1.08 V to confirm. If it is confirmed, give
+       the OTA's bias a PTAT share so that its gm holds over temperature. More OTA current
+       alone does not fit, because about 1.9 uA in the OTA brings the total near 2.8 uA against
+       the 2.5 uA limit.
+     - open (crossing_runs in signoff/pending)
+   * - 26
+     - Every off code bit's bottom plate tied to vss. Each bit now has one thin-oxide device at
+       VGS = 0 from its capacitor's common node to vss. For a bit that is on, it is the tie,
+       which leaks 0.94 nA at ff 70 C (device run, w=0.3u l=0.3u). For a bit that is off, it is
+       the code switch, at 0.32 nA (w=1u l=0.13u). Before the change no such path existed.
+       At fast_hot and TC code 3 the C1 network draws 2.2 nA from core_b in p2, 2.1 % of leg B,
+       and VGS_B falls 0.83 mV, which gives +1.9 mV on Vref. core_a loses 4.2 nA in p1
+       (-0.5 mV on Vref), and the C3 ties load the OTA's output with about 4.4 nA in p2, which
+       needs about 0.24 mV at X (-1 mV on Vref). These terms partly cancel at mid codes. Each
+       depends on its own code, about 0.6 nA per bit whatever the bit's weight, so at the fast
+       corner the PTAT code's steps are no longer binary (about +0.5 mV per bit at 70 C). At ff
+       0 C the leakage is about twenty times lower, so the error bends the curve instead of
+       tilting it. The drift budget allows 10 ppm/C for charge injection and leakage.
+     - eats the drift margin at the fast corner; bends the code map
+     - Make the ties sg13_hv_nmos (w=0.3u l=0.45u). They are static, and vdd_gated drives them
+       hard enough to pass 0 V. Narrow the C1 code switches to w=0.3u l=0.13u (about 0.1 nA each).
+       The largest bit of 86 fF still settles in tens of nanoseconds at slow_cold.
+     - row drift at fast_hot (schematic). The code steps are open until the model is built.
+   * - 27
+     - Core units of w=1u l=0.13u. With the kit's 3.9 mV um, a unit's threshold spread is
+       10.8 mV, 5.4 mV for leg A and 3.8 mV for leg B. Vref moves by 2.81 dA - 2.35 dB, so its
+       spread is 17.6 mV (4.4 %). The value code spans C3 from 114 to 177 Cu, which trims an
+       untrimmed Vref from 323 to 502 mV (-19 % to +25 %) at mid TC codes. At fast_hot the
+       untrimmed value was -4.9 %, so a -3 sigma core on a fast wafer needs -18 %, within about
+       1 % of the end before the TC codes move the value. trim_range sees ten samples at tt,
+       which reach about 1.5 sigma.
+     - yield risk, not a failing row
+     - Centre the value range, for example with a C3 fixed part of 108 Cu (-23 % to +21 %), or add
+       a seventh value bit.
+     - row trim_range at tt only. Coverage at 3 sigma on the fast corner is open.
+   * - 28
+     - kick held high while the sequencer is in reset. The pins make kick = seq_kick OR NOT
+       reset_n, but seq_kick is reset to 0 by reset_sync_n, and first_start sets it only at the
+       third wake_clk edge after reset_n rises. kick is therefore low for two to three cycles
+       between the release and cycle 0, and the OTA's held bias is frozen there. The bias has
+       settled by then, because bias_ok waits for it, and kick tracks again through cycles 0 to 3,
+       so no effect on Vref is expected. The README and the comment in sparo_pins say otherwise.
+     - minor
+     - Reset kick to 1 in the RTL, so that seq_kick is high through the synchroniser. If not,
+       correct the README and the comment.
+     - open (the sequencer's bench is not built yet)
+   * - 29
+     - bias_ok latched until en falls. The latch stops the first kick's dip from resetting the
+       sequencer, as intended. As a result, reset_n no longer sees a bias that stops while en
+       stays high. After a supply dip below the specification's range, with en tied high, ready
+       stays high, and rail-good follows vdd, so the flops can restart in any state. The
+       start-up branch still restarts the loop, because start depends on sense and not on the
+       latch.
+     - minor, outside the specification's supply range
+     - None needed for the specification. The datasheet should state that en must be cycled
+       after a supply dip.
+     - row powerup_ready_error covers a ramp from 0 V only
+   * - 30
+     - The OTA's boost pass device is an NMOS alone. At slow_cold pcasc is about
+       1.08 - 0.16 - 0.45 = 0.47 V, and the l=0.5u NMOS passes it with about 0.2 V above its
+       threshold with body effect. When it is off, its source is casc_held, so VGS is about
+       -0.5 V and no subthreshold current reaches the held node.
+     - none found
+     - none needed
+     - rows wakeup and ota_phase_margin_boost at slow_cold
+   * - 31
+     - The ADC connects in cycle 15 from the circuit's own frame signals. The host connects
+       100 ns after core_on rises with sample low, after ph has fallen, and releases 100 ns into
+       cycle 0 while ph is still open. The first hold end after a load is 32 us later, with the
+       hold closed for 24 us of it, which is the figure that finding 25 uses.
+     - none found
+     - none needed
+     - rows adc_capture and recovery at the three corners
+
+Findings 24 to 27 ask for a circuit change, and finding 28 for a change of the RTL or its
+description. Finding 25 is the most severe, because it is likely to break recovery inside the
+specification's range, and it needs a run to confirm it before the bias is changed. Findings 20,
+21, 23, 30 and 31 need no change. Finding 22 is open until the extracted kernel runs in the
+whole-circuit testbenches.
