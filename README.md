@@ -162,6 +162,52 @@ row that misses its limit at any corner is listed in signoff/pending with its ca
 | drift_tt | at most 60 | ppm/C | 20.74 |  |  | schematic |
 | ready_error_tt | at most 0.5 | % | 0.0305 |  |  | schematic |
 
+## Crossing corners
+
+The block testbenches are also run at four corners where the ranges of the locked corners cross.
+In slow_cold_bcs (ss, 0 C, 1.08 V) and fast_hot_wcs (ff, 70 C, 1.32 V), the resistors, capacitors
+and HBTs are taken from the other end of their range (bcs and wcs), so the passives work against
+the transistors. fast_hot_low is ff at 70 C and 1.08 V, and slow_cold_high is ss at 0 C and
+1.32 V, each with the passives of its locked corner. signoff/crossings.toml adds these corners to
+signoff/sparo.toml, and signoff/crossings_kernel.toml adds them to signoff/sparo_kernel.toml for
+the kernel testbench. CI does not run either file.
+
+Every figure below comes from the schematic, from one run of `signoff sim` for each testbench and
+corner on commit 9f22392, for example `signoff sim signoff/crossings.toml bias --corner
+slow_cold_bcs --schematic` and `signoff sim signoff/crossings_kernel.toml kernel --corner
+fast_hot_low --schematic`. All 24 runs finished. The extracted kernel was not simulated at these
+corners.
+
+| Bench.row | Limit | Unit | slow_cold_bcs | fast_hot_wcs | fast_hot_low | slow_cold_high |
+| --- | --- | --- | --- | --- | --- | --- |
+| bias.bias_startup | at most 10 | us | 4.077 met | 4.741 met | 4.872 met | 6.524 met |
+| bias.bias_current_tt | at least 110, at most 140 | nA | 124.5 met | 103.8 missed | 103.1 missed | 125.4 met |
+| bias.bias_current_slow | at least 92.6 | nA | 124.5 met | 103.8 met | 103.1 met | 125.4 met |
+| bias.bias_current_fast | at most 246.8 | nA | 124.5 met | 103.8 met | 103.1 met | 125.4 met |
+| bias.core_vgs_b | at least 148 | mV | 371.3 met | 159.1 met | 158.8 met | 371.6 met |
+| ota.ota_phase_margin | at least 60 | deg | 90.91 met | 89.81 met | 89.86 met | 90.09 met |
+| ota.ota_phase_margin_boost | at least 60 | deg | 92.82 met | 87.17 met | 87.02 met | 89.98 met |
+| ota.ota_gain_vx | at least 60 | dB | 79.91 met | 63.04 met | 62.93 met | 80.49 met |
+| ota.ota_gain_vref | at least 60 | dB | 79.9 met | 64.02 met | 63.84 met | 80.37 met |
+| ota.ota_headroom | at least 50 | mV | 169 met | 99.9 met | 99.62 met | 169.1 met |
+| phases.phase_gap_p1e_p1 | at least 0 | ns | 17.5 met | 14.37 met | 16.99 met | 13.62 met |
+| phases.phase_gap_p1_p2 | at least 0 | ns | 16.93 met | 13.44 met | 15.62 met | 13.22 met |
+| phases.phase_gap_ph_p2 | at least 0 | ns | 1016 met | 1013 met | 1015 met | 1012 met |
+| phases.phase_gap_p2_p1 | at least 0 | ns | 17.05 met | 13.51 met | 15.7 met | 13.34 met |
+| cosim.cosim_order | at most 0 |  | 0 met | 0 met | 0 met | 0 met |
+| powerup.powerup_ready_error | at most 0.5 | % | 0.02101 met | 0.03112 met | 0.02596 met | 0.007055 met |
+| powerup.settle_powerup | at most 100 | uV | 1.2 met | 2 met | 1 met | 2.5 met |
+| kernel.vx_margin | at least 50 | mV | 211.5 met | 227.9 met | 227.9 met | 211.5 met |
+
+Note that `--corner` judges every row of a testbench at the named corner in place of its own
+corners, so bias_current_tt, which holds the typical current at tt, is judged here as well. It is
+missed at both fast crossings with 103.8 and 103.1 nA, close to the 103.8 nA of fast_hot itself,
+where bias_current_fast applies. bias_current_slow and bias_current_fast are met at every
+crossing. cosim_order reads the same edges at every corner because tb/seq_cosim.spice holds only
+the sequencer and its bridges. No row covers it, but at slow_cold_high the bias testbench printed
+bias_ok rising 0.69 us before the unit current last entered its 10% band (bias_ok_delay_us =
+-0.689), and 1.09 us before it on the supply ramp (ramp_ok_delay_us = -1.086).
+
 ## Running
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus (ivlng), Icarus
