@@ -46,9 +46,10 @@ second review of the plan added findings 11 to 13.
      - The sequencer draws about 0.4 uA at 1 MHz, and as a d_cosim model it draws nothing, so the
        active current read low.
      - makes the active row untrue
-     - The wake-up counter stops once ready is high, and tb/active.spice hangs the synthesised
-       gate-level netlist on vdd_gated beside the d_cosim model.
-     - row active_current (tb/active.spice)
+     - The wake-up counter stops once ready is high, and tb/active.py adds the supply current of
+       the synthesised gate-level netlist, simulated on its own rail at the same corner over the
+       same window, to that of the circuit with the d_cosim model.
+     - row active_current (tb/active.py)
    * - 5
      - The auto-zero level VX sat at the floor of the OTA's NMOS stack at fast_hot, so the input
        pair left saturation in p1 and the gain fell to about 30.

@@ -233,8 +233,22 @@ On the kernel's extracted netlist Vref moved 0.9 to 1.6 mV from one hold end to 
 run with reltol 1e-5 gave the same values, so it is no integration error. Core node A moved by up
 to 0.8 mV between samples, so leg A's current changes from frame to frame. The extraction couples
 leg A's held cascode gate to its own drain (5.9 fF) and to its held source gate (10 fF), and the
-OTA's held bias to the boost cascode gates (15 fF). The cause is not found yet, and the
-whole-circuit testbenches simulate the kernel's schematic until it is.
+OTA's held bias to the boost cascode gates (15 fF).
+
+Runs of tb/main.spice to 112 us at tt on copies of the extracted netlist, with groups of its
+capacitors removed, found the cause. With every device kept and no capacitor, the hold ends
+matched the schematic (400.74 to 400.87 mV from frame 1 on). With only the capacitors on leg A's
+inner nodes removed they were flat as well (396.45 to 396.78 mV), while removing those of the
+OTA, of core_a and core_b, of pbias and pcasc, or of X left the wander in place. Leg A's held
+source gate moved by up to 1.1 mV from frame to frame at the end of the sample, where the
+schematic's stays within 0.1 mV. track and leg_on rose on the same clock edge, so the OTA's
+refresh dumped its held bias's charge onto pbias and pcasc while leg A's gates were still
+following them, and the extracted couplings carried part of that step onto the held gates. The
+step shrinks as the OTA's held bias converges over the frames, so leg A's current and Vref moved
+with it. track now rises after a delay of two slow inverters, 75 ns after leg_on at tt (65 and
+98 ns at fast_hot and slow_cold, tb/phases.spice, row phase_gap_leg_track). The extracted kernel
+at tt then settled to a step of 14.4 uV with Vref at 397.86 mV (signoff sim of tb/main.spice,
+run x1_tt), and the whole-circuit testbenches now simulate the extracted kernel.
 
 Leg B starved at slow_cold
 --------------------------
@@ -263,3 +277,25 @@ charge that reaches X.
 
 Hand runs of 100 us on the schematic then gave 0.50, 0.41 and 0.38 %/V at tt, slow_cold and
 fast_hot, read at the hold end of frame 4.
+
+Sampler floating through the hold before a load
+-----------------------------------------------
+
+On the extracted kernel at fast_hot, tb/main.spice gave a settling step of 65.4 uV against 50
+(run x2_fast_hot), and the hold ends before the first load rose by 30, 40 and 70 uV a frame. The
+same circuit without the testbench's ADC settled to under 10 uV by frame 7 (a saved run to 260 us
+on a copy of that deck). The host released its sampler from ground in cycle 3 of the load frame,
+twelve cycles before connecting it, and the floating sample node changed what the sampler's off
+switch leaked from vref through the last hold before the load. The host now releases the sampler
+at the clock edge of its connection and grounds it again 100 ns after it disconnects. The step
+then read 20.5 uV at fast_hot (run x3_fast_hot).
+
+Active current bench time
+-------------------------
+
+tb/active.spice hung the gate-level sequencer beside the d_cosim model in one deck. At about 45
+CPU minutes at tt it was the longest single job of the earlier sign-off runs. tb/active.py now runs the
+circuit with the d_cosim model and the gate-level sequencer on its own rail as two decks at the
+same corner and over the same window, and adds their currents: 1.717 and 0.229 uA, 1.946 uA in
+all at tt (run a1_tt, extracted kernel), against 1.978 uA from the single deck on the schematic.
+Each deck takes about 8 minutes.

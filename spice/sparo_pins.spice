@@ -114,7 +114,8 @@ xvalue0_out_p value_sel0 value_selb0 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0
 xkick_in_n kick_n seq_kick vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ few edges a frame, minimum size
 xkick_in_p kick_n seq_kick vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ few edges a frame, minimum size
 * kick is also held high while the sequencer is in reset, so the held gates of leg A and of the OTA
-* follow the shared bias as it starts, and no charge is dumped onto it at the first kick.
+* follow the shared bias as it starts. It drops for the cycles of the reset synchroniser after the
+* release, when the bias has already settled, and rises again for cycles 0 to 3 of frame 0.
 xkick_out_na kick kick_n kick_mid vss sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair, a few gates plus wire
 xkick_out_nb kick_mid reset_n vss vss sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair
 xkick_out_pa kick kick_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ a few gates plus wire

@@ -2,7 +2,7 @@
 * The host counts the rising edges of hold (cycle 3) once ready is up, so frame 2, where ready rises,
 * counts 1. The ADC connects in cycle 15 (core_on high and sample low) of the frames that count 5
 * and 7 (frames 6 and 8), for 1 us from 100 ns after the clock edge, so ph has opened first. Its
-* sampler is released from ground from cycle 3 of those frames to cycle 3 of the next.
+* sampler is released from ground at that clock edge and grounded again 100 ns after it disconnects.
 .subckt adc_host ready hold core_on sample adc_connect adc_reset
 ahost_in [ready hold core_on sample] [ready_d hold_d core_on_d sample_d] host_in
 aready_n ready_d ready_n_d host_inverter
@@ -18,7 +18,12 @@ aload [count0_d count2_d] load_frame_d host_and
 asample_n sample_d sample_n_d host_inverter
 aconnect [ready_d load_frame_d core_on_d sample_n_d] connect_early_d host_and
 adelay connect_early_d connect_d host_delay
-areset load_frame_d reset_d host_inverter
+* Release the sampler only around its connection
+* A sampler left floating through a hold phase changes what its off switch leaks from vref, which
+* moved the hold end just before the first load at fast_hot. The ground comes back 100 ns after the
+* sampler has disconnected, so the two switches never conduct together.
+adelay_late connect_d connect_late_d host_delay
+areset_n [connect_early_d connect_d connect_late_d] reset_d host_nor
 ahost_out [connect_d reset_d] [connect_drive reset_drive] host_out
 rconnect connect_drive adc_connect 1k
 rreset reset_drive adc_reset 1k
@@ -26,6 +31,7 @@ rreset reset_drive adc_reset 1k
 .model host_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model host_inverter d_inverter
 .model host_and d_and
+.model host_nor d_nor
 .model host_high d_pullup
 .model host_toggle d_tff
 .model host_delay d_buffer rise_delay=100n fall_delay=100n

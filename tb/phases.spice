@@ -47,7 +47,7 @@ xclamp_leg_on leg_on 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.
 
 .control
 set num_threads=1
-save v(p1) v(p1e) v(p1eb) v(p2) v(ph) v(leg_on) i(vsupply)
+save v(p1) v(p1e) v(p1eb) v(p2) v(ph) v(leg_on) v(track) i(vsupply)
 tran 0.5n 20.5u
 
 * Preset every edge time so that a failed measurement is caught
@@ -71,6 +71,8 @@ let p1eb_rise1 = -1
 let p1eb_rise2 = -1
 let p1eb_fall1 = -1
 let p1eb_fall2 = -1
+let leg_rise = -1
+let track_rise = -1
 let idd_mean = 1
 
 * Find the edges of cycle 2
@@ -96,6 +98,10 @@ meas tran p1_rise1 when v(p1)=$&vhalf rise=1
 meas tran p1_rise2 when v(p1)=$&vhalf rise=2
 meas tran p1eb_fall1 when v(p1eb)=$&vhalf fall=1
 meas tran p1eb_fall2 when v(p1eb)=$&vhalf fall=2
+
+* Find leg A's turn-on and the OTA's refresh in cycle 15 of frame 0
+meas tran leg_rise when v(leg_on)=$&vhalf rise=1 td=16.5u
+meas tran track_rise when v(track)=$&vhalf rise=1 td=16.5u
 
 * Average the supply current over frame 0
 meas tran idd_mean avg i(vsupply) from=2u to=18u
@@ -157,6 +163,12 @@ end
 if idd_mean > 0
   let missing = missing + 1
 end
+if leg_rise < 17u or leg_rise > 17.5u
+  let missing = missing + 1
+end
+if track_rise < leg_rise or track_rise > 17.9u
+  let missing = missing + 1
+end
 echo "measurements missing or out of place: $&missing"
 
 * Report the gaps, worst of the two frames
@@ -182,12 +194,14 @@ if missing = 0
   let skew[2] = abs(p1eb_fall1 - p1e_rise1)
   let skew[3] = abs(p1eb_fall2 - p1e_rise2)
   let skew_p1eb_ns = 1e9*vecmax(skew)
+  let gap_leg_track_ns = 1e9*(track_rise - leg_rise)
   let idd_phases_na = -1e9*idd_mean
   print gap_p1e_p1_ns
   print gap_p1_p2_ns
   print gap_ph_p2_ns
   print gap_p2_p1_ns
   print gap_leg_p1_ns
+  print gap_leg_track_ns
   print skew_p1eb_ns
   print idd_phases_na
 else

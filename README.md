@@ -80,8 +80,10 @@ that the switching of leg A cannot move the level of X between the auto-zero and
 The bias block starts itself whenever its loop is dead, on any supply ramp, and raises bias_ok
 once its loop carries about half of its unit current. The sequencer's reset is released only when
 en, the logic rail's good signal and bias_ok are all high, so ready cannot rise before the bias
-runs. kick is held high while the sequencer is in reset and through cycles 0 to 3 of frame 0, so
-the held gates of leg A and of the OTA follow the shared bias as it starts.
+runs. kick is held high while the sequencer is in reset, so the held gates of leg A and of the OTA
+follow the shared bias as it starts. It is low for the two or three cycles of the reset
+synchroniser after the release, and high again through cycles 0 to 3 of frame 0. bias_ok has
+settled before the release, so the gates are frozen at the settled bias in that gap.
 
 ## Drawn kernel
 
@@ -241,7 +243,7 @@ draws the kernel and measures the own rules on it, runs the tests, and then
 | rtl/sparo_seq.sv | wake-up sequencer |
 | synth/ | synthesis script for the gate-level netlist |
 | layout/ | the kernel's drawing script, the own rule measurement and the layout picture's script |
-| tb/ | testbenches and the command benches for drift, trim and noise |
+| tb/ | testbenches and the command benches for active current, drift, trim and noise |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | doc/ | design review, failure log and the layout picture |
