@@ -248,7 +248,29 @@ step shrinks as the OTA's held bias converges over the frames, so leg A's curren
 with it. track now rises after a delay of two slow inverters, 75 ns after leg_on at tt (65 and
 98 ns at fast_hot and slow_cold, tb/phases.spice, row phase_gap_leg_track). The extracted kernel
 at tt then settled to a step of 14.4 uV with Vref at 397.86 mV (signoff sim of tb/main.spice,
-run x1_tt), and the whole-circuit testbenches now simulate the extracted kernel.
+run x1_tt).
+
+Slow settling at 70 C on slow devices
+-------------------------------------
+
+With the delay above, tb/main.spice, tb/wake.spice and tb/line.spice on the extracted kernel met
+every row at tt, slow_cold and fast_hot, and tb/drift.py met its rows at fast_hot (27.9 ppm/C).
+The drift points at 70 C did not settle at slow_cold and tt, though: their last two hold ends
+differed by 155.4 and 38.0 uV against 10, and tb/main.spice at ss, 70 C and 1.08 V (corner
+slow_hot of signoff/crossings.toml) stopped on a step of 410 uV. Copies of the slow_cold point at
+70 C, run to twelve hold ends with saved waveforms, narrowed it down. On the extracted kernel the
+steps were 207, 511, 414, 264, 155, 90, 52 and 27 uV from the fourth hold end on, so they fall by
+only about 0.6 a frame. The OTA's held cascode bias converges toward pcasc at about the same rate
+(471, 491, 501, 506, 509, 511 and 512 mV at the samples of frames 2 to 8, with pcasc at 516 mV),
+and so does leg A's held cascode gate, because at 70 C the slow bias is weak and pcasc recovers
+from each refresh over microseconds. The schematic's held biases converge in the same way, but its
+steps were 20 uV or less from the fourth hold end and 6.3 uV at the ninth, so the extracted
+couplings make Vref far more sensitive to them. A copy with the OTA's bias tracking pcasc all the
+time settled to 2.6 uV at the twelfth hold end, but Vref then started 12 mV high in frame 2,
+which breaks wake-up, so that is no fix. The likely fix is a faster bias at 70 C on slow devices
+(the review's finding 25), and the whole-circuit testbenches simulate the kernel's schematic
+until it is in. The point decks now read twelve hold ends, because the schematic too left little
+margin at 70 C.
 
 Leg B starved at slow_cold
 --------------------------

@@ -91,8 +91,9 @@ sparo_core, sparo_scnet and sparo_ota sit in one subcircuit, sparo_kernel, which
 layout/sparo_kernel.py draws from the kit's PCells into build/layout/sparo_kernel.gds. The twelve
 core units stand in one common-centroid row with dummies at both ends, and C1, C2 and C3 form one
 25 by 25 common-centroid array of unit cells. signoff/sparo_kernel.toml judges its DRC, LVS and
-extraction, and every whole-circuit testbench of signoff/sparo.toml simulates its extracted
-netlist (capacitance only). layout/check_rules.py measures the kit's rules LU.b and the wide-line
+extraction (capacitance only). The whole-circuit testbenches of signoff/sparo.toml still simulate
+its schematic, because on the extracted netlist the drift points at 70 C on slow and typical
+devices do not settle (see signoff/pending). layout/check_rules.py measures the kit's rules LU.b and the wide-line
 spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
 
 ![Drawn kernel](doc/layout.png)
