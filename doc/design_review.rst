@@ -301,7 +301,9 @@ The hand calculations use the following values:
      - line regulation margin on the extracted core unknown
      - On the layout, route p1e and p1eb symmetrically to X, and keep p1, p2 and ph off X behind
        vss. Check the null again on the extracted kernel.
-     - row line_regulation on the schematic; on the extracted kernel open (extracted_benches in
+     - row line_regulation on the schematic. On the extracted kernel tb/line.spice gave 0.110,
+       0.278 and 0.123 %/V at tt, slow_cold and fast_hot (signoff sim runs of commit 2e36bd5), but
+       the whole-circuit testbenches do not judge it there yet (extracted_benches in
        signoff/pending)
    * - 23
      - The hold ends at cycle 14, so Vref is read before leg A turns on. hold and core_on change
@@ -350,7 +352,8 @@ The hand calculations use the following values:
        the OTA's bias a PTAT share so that its gm holds over temperature. More OTA current
        alone does not fit, because about 1.9 uA in the OTA brings the total near 2.8 uA against
        the 2.5 uA limit.
-     - open (crossing_runs in signoff/pending)
+     - confirmed on the schematic: 1.50 mV at ss, 70 C and 1.08 V (corner slow_hot, README).
+       Open, listed in signoff/pending (crossing_slow_hot)
    * - 26
      - Every off code bit's bottom plate tied to vss. Each bit now has one thin-oxide device at
        VGS = 0 from its capacitor's common node to vss. For a bit that is on, it is the tie,

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Sparo results table."""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def rows_of(config):
+    """Return the spec rows of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(config.parent.parent / data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    """Return the limit of a row as the README writes it."""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts)
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+def figure_text(value):
+    """Return a figure with four significant digits, and whole numbers from 1000 on."""
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=pathlib.Path, help="values.csv of a signoff run")
+    parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/sparo.toml"))
+    parser.add_argument("--pending", type=pathlib.Path, default=pathlib.Path("signoff/pending"))
+    arguments = parser.parse_args()
+
+    # Read the figures of the run
+    if not arguments.values.is_file():
+        sys.exit(f"no values file: {arguments.values}")
+    figures = {}
+    sources = {}
+    with arguments.values.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            sys.exit(f"{arguments.values} has no row, where, value and netlist columns")
+        for record in reader:
+            corner = record["where"].split(" sample ")[0]
+            figures.setdefault((record["row"], corner), []).append(float(record["value"]))
+            sources.setdefault(record["row"], set()).add(record["netlist"])
+
+    # Name the rows that are pending
+    pending = set()
+    for line in arguments.pending.read_text().splitlines():
+        key = line.split(" ", 1)[0]
+        if key.startswith("sparo:spec:"):
+            pending.add(key.split(":")[2])
+
+    # Write the table
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |")
+    print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " | --- |")
+    for row in rows_of(arguments.config):
+        name = row["name"]
+        cells = []
+        for corner in CORNERS:
+            values = figures.get((name, corner))
+            if not values:
+                cells.append("")
+                continue
+            worst = min(values) if "min" in row else max(values)
+            cells.append(figure_text(worst) + (f" (worst of {len(values)})" if len(values) > 1 else ""))
+        if name in pending and name not in sources:
+            source = "not built yet"
+        else:
+            source = ", ".join(sorted(sources.get(name, {"no figure"})))
+        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+
+
+if __name__ == "__main__":
+    main()

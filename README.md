@@ -100,70 +100,99 @@ spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
 
 ## Results
 
-Every figure below comes from the schematic. The kernel is drawn and signed off on its own
-(signoff/sparo_kernel.toml, SIGNOFF PASS with DRC, LVS and its row vx_margin on the extracted
-netlist: 216.4, 211.5 and 227.9 mV at tt, slow_cold and fast_hot), but the whole-circuit testbenches
-still simulate its schematic, because on the extracted netlist Vref wanders by about 1 mV from one
-frame to the next (see the failure log and signoff/pending). All figures are from one run of
-`signoff run signoff/sparo.toml` inside `.ci/run` on a fresh clone of commit 5554f6e, whose verdict
-was SIGNOFF FAIL on one row, settle_drift, which is now listed in signoff/pending with the drift row
-it follows. The drift bench gave no figure at slow_cold, where it stops on the sign of the measured
-slopes, nor at fast_hot, where it ran out of its 30 minutes (now 60). trim_range and settle_trim
-give the worst of ten mismatch samples at tt. Rows below the phase gaps are this project's own. A
+Every figure in the first table comes from the schematic, from one run of
+`signoff run signoff/sparo.toml` inside `.ci/run` on a fresh clone of commit 368287e with an
+empty HOME. Its verdict was SIGNOFF OPEN, with 44 of 50 rows passed and the six rows of the
+model, the sequencer's bench and the flow open because they are not built yet. The run took
+4493 s of wall time on 8 cores, against a budget of 30 minutes that is not met (the drift and
+trim points take most of it). The five rows that repeated locked rows at tt have since been
+removed from signoff/sparo.toml, because the locked rows are now met at every corner. The table
+is made from that run's values.csv by doc/results_table.py. trim_range gives the worst of ten mismatch samples at tt. Rows below
+phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner. A
 row that misses its limit at any corner is listed in signoff/pending with its cause.
+
+The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
+LVS and its row vx_margin on the extracted netlist: 216.4, 211.5 and 227.9 mV at tt, slow_cold
+and fast_hot in the same run). The whole-circuit testbenches still simulate its schematic, for the reason given
+under Extracted kernel below.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| vref_typical | at least 392, at most 408 | mV | 399.9 |  |  | schematic |
-| vref_corners | at least 360, at most 440 | mV | 399.9 | 476.3 | 380.5 | schematic |
+| vref_typical | at least 392, at most 408 | mV | 400.5 |  |  | schematic |
+| vref_corners | at least 360, at most 440 | mV | 400.5 | 406.4 | 382.8 | schematic |
 | wakeup | at most 50 | us | 39.51 | 43.51 | 44.51 | schematic |
-| recovery | at most 1 | mV | 0.166 | 0.172 | 0.372 | schematic |
-| active_current | at most 2.5 | uA | 1.978 |  |  | schematic |
-| powerdown_current | at most 50 | nA |  |  | 1.966 | schematic |
-| line_regulation | at most 1 | %/V | 0.102 | 61.11 | 1.230 | schematic |
-| drift | at most 60 | ppm/C | 20.74 | no figure | no figure | schematic |
-| drift_stretch | at most 30 (stretch) | ppm/C | 20.74 | no figure | no figure | schematic |
-| trim_range | at least 0.5 | LSB | 2.016 |  |  | schematic |
+| recovery | at most 1 | mV | 0.1634 | 0.1271 | 0.3896 | schematic |
+| active_current | at most 2.5 | uA | 1.928 |  |  | schematic |
+| powerdown_current | at most 50 | nA |  |  | 2.019 | schematic |
+| line_regulation | at most 1 | %/V | 0.5147 | 0.4255 | 0.3012 | schematic |
+| drift | at most 60 | ppm/C | 25.36 | 34.33 | 46.21 | schematic |
+| drift_stretch | at most 30 (stretch) | ppm/C | 25.36 | 34.33 | 46.21 | schematic |
+| trim_range | at least 0.5 | LSB | 2.155 (worst of 10) |  |  | schematic |
 | model_agreement | at most 1.5 | mV |  |  |  | not built yet |
-| noise | at most 60 (stretch) | uVrms | 309.8 | 315.6 | 352.9 | schematic |
-| ota_phase_margin | at least 60 | deg | 90.10 | 90.96 | 89.71 | schematic |
+| noise | at most 60 (stretch) | uVrms | 309.8 | 300 | 352.8 | schematic |
+| ota_phase_margin | at least 60 | deg | 90.1 | 90.96 | 89.71 | schematic |
 | ota_phase_margin_boost | at least 60 | deg | 89.85 | 93.05 | 86.47 | schematic |
-| bias_startup | at most 10 | us | 6.131 | 4.235 | 3.425 | schematic |
+| bias_startup | at most 10 | us | 6.131 | 4.221 | 3.432 | schematic |
 | sequencer_bench | at most 0 |  |  |  |  | not built yet |
 | sequencer_unknown | at most 0 |  |  |  |  | not built yet |
 | flow_violations | at most 0 |  |  |  |  | not built yet |
-| flow_setup_slack | at least 0 |  |  |  |  | not built yet |
-| flow_hold_slack | at least 0 |  |  |  |  | not built yet |
+| flow_setup_slack | at least 0 | ns |  |  |  | not built yet |
+| flow_hold_slack | at least 0 | ns |  |  |  | not built yet |
 | cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
-| ready_error | at most 0.5 | % | 0.0305 | 0.00567 | 0.0354 | schematic |
-| reset_order | at least 0 | ns | 6418.3 | 10280.9 | 10586.4 | schematic |
-| adc_capture | at most 0.25 | % | 0.0147 | 0.00398 | 0.12 | schematic |
-| p1_settling_a | at most 20 | uV | 0.4 | 0.1 | 1.100 | schematic |
-| p1_settling_x | at most 20 | uV | 3.600 | 1.500 | 5.800 | schematic |
+| ready_error | at most 0.5 | % | 0.02904 | 0.01745 | 0.02693 | schematic |
+| reset_order | at least 0 | ns | 6418 | 10283 | 10595 | schematic |
+| adc_capture | at most 0.25 | % | 0.01173 | 0.006683 | 0.01722 | schematic |
+| p1_settling_a | at most 20 | uV | 0.3 | 0.1 | 1.1 | schematic |
+| p1_settling_x | at most 20 | uV | 3.6 | 1.5 | 5.7 | schematic |
 | ota_gain_vx | at least 60 | dB | 75.63 | 79.91 | 63.04 | schematic |
-| ota_gain_vref | at least 60 | dB | 75.76 | 79.90 | 64.02 | schematic |
-| ota_headroom | at least 50 | mV | 155.2 | 169.0 | 99.90 | schematic |
+| ota_gain_vref | at least 60 | dB | 75.76 | 79.9 | 64.02 | schematic |
+| ota_headroom | at least 50 | mV | 155.2 | 169 | 99.9 | schematic |
 | phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 13.87 | schematic |
-| phase_gap_p1_p2 | at least 0 | ns | 14.12 | 17.99 | 12.80 | schematic |
-| phase_gap_ph_p2 | at least 0 | ns | 1013.5 | 1016.7 | 1012.4 | schematic |
-| phase_gap_p2_p1 | at least 0 | ns | 14.21 | 18.15 | 12.85 | schematic |
+| phase_gap_p1_p2 | at least 0 | ns | 14.12 | 17.99 | 12.8 | schematic |
+| phase_gap_ph_p2 | at least 0 | ns | 1014 | 1017 | 1012 | schematic |
+| phase_gap_p2_p1 | at least 0 | ns | 14.21 | 18.15 | 12.86 | schematic |
+| phase_gap_leg_track | at least 30 | ns | 74.53 | 98.46 | 64.88 | schematic |
 | wakeup_early | at most 50 | us | 40.04 | 44.04 | 44.04 | schematic |
-| powerup_ready_error | at most 0.5 | % | 0.0251 | 0.00172 | 0.0598 | schematic |
+| powerup_ready_error | at most 0.5 | % | 0.02372 | 0.01225 | 0.04014 | schematic |
 | bias_current_tt | at least 110, at most 140 | nA | 123.4 |  |  | schematic |
 | bias_current_slow | at least 92.6 | nA |  | 124.5 |  | schematic |
 | bias_current_fast | at most 246.8 | nA |  |  | 103.8 | schematic |
-| core_vgs_b | at least 148 | mV |  |  | 159.0 | schematic |
-| settle_main | at most 50 | uV | 7.200 | 5.100 | 31.20 | schematic |
-| settle_wake | at most 50 | uV | 8.000 | 5.000 | 31.80 | schematic |
-| settle_powerup | at most 100 | uV | 0.1 | 0.1 | 0.5 | schematic |
-| settle_line_low | at most 50 | uV | 8.700 | 5.100 | 11.90 | schematic |
-| settle_line_high | at most 50 | uV | 2.900 | 8.800 | 23.70 | schematic |
-| settle_trim | at most 10 | uV | 4.700 |  |  | schematic |
-| wakeup_tt | at most 50 | us | 39.51 |  |  | schematic |
-| recovery_tt | at most 1 | mV | 0.166 |  |  | schematic |
-| line_regulation_tt | at most 1 | %/V | 0.102 |  |  | schematic |
-| drift_tt | at most 60 | ppm/C | 20.74 |  |  | schematic |
-| ready_error_tt | at most 0.5 | % | 0.0305 |  |  | schematic |
+| core_vgs_b | at least 148 | mV |  |  | 159.1 | schematic |
+| settle_main | at most 50 | uV | 10.3 | 3.4 | 9.8 | schematic |
+| settle_wake | at most 50 | uV | 8.4 | 16 | 9.8 | schematic |
+| settle_powerup | at most 100 | uV | 0.7 | 8.6 | 0.4 | schematic |
+| settle_line_low | at most 50 | uV | 12.5 | 0.3 | 16.3 | schematic |
+| settle_line_high | at most 50 | uV | 2 | 5.7 | 1.7 | schematic |
+| settle_drift | at most 10 | uV | 1.4 | 4.9 | 1.2 | schematic |
+| settle_trim | at most 10 | uV | 1.3 (worst of 10) |  |  | schematic |
+
+### Extracted kernel
+
+The whole-circuit testbenches were also run on the kernel's extracted netlist, one `signoff sim`
+for each testbench and corner on the tree of commit 2e36bd5, where signoff/sparo.toml listed the
+kernel with its layout. Every row below was met there, except the drift rows at tt and slow_cold.
+Those points at 70 C did not settle (last steps of 38.0 and 155.4 uV against 10), so the drift
+testbench gave no figure. That is why the table above still comes from the schematic.
+
+| Row | Unit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| vref_corners | mV | 397.86 | 404.69 | 379.48 |
+| wakeup | us | 40.51 | 44.51 | 43.51 |
+| wakeup_early | us | 40.04 | 44.04 | 43.04 |
+| recovery | mV | 0.199 | 0.137 | 0.459 |
+| ready_error | % | 0.0838 | 0.134 | 0.0421 |
+| adc_capture | % | 0.0231 | 0.0166 | 0.0297 |
+| line_regulation | %/V | 0.110 | 0.278 | 0.123 |
+| powerup_ready_error | % | 0.0974 | 0.152 | 0.0466 |
+| powerdown_current | nA | 0.150 | 0.0449 | 1.849 |
+| active_current | uA | 1.946 |  |  |
+| drift | ppm/C | no figure | no figure | 27.92 |
+| noise (stretch) | uVrms | 310.9 | 301.3 | 353.3 |
+| settle_main | uV | 19.4 | 36.9 | 20.5 |
+| settle_wake | uV | 24.4 | 35.0 | 22.8 |
+| settle_line_low, settle_line_high | uV | 26.3, 29.2 | 39.6, 8.0 | 23.0, 42.1 |
+| settle_powerup | uV | 3.5 | 11.2 | 7.1 |
+| settle_drift | uV | no figure | no figure | 10.0 |
 
 ## Crossing corners
 
@@ -211,6 +240,17 @@ the sequencer and its bridges. No row covers it, but at slow_cold_high the bias 
 bias_ok rising 0.69 us before the unit current last entered its 10% band (bias_ok_delay_us =
 -0.689), and 1.09 us before it on the supply ramp (ramp_ok_delay_us = -1.086).
 
+### Slow devices at 70 C
+
+The corner slow_hot of signoff/crossings.toml is ss at 70 C and 1.08 V with the passives of
+slow_cold, where the bias current is lowest. tb/main.spice there on the schematic
+(`signoff sim signoff/crossings.toml main --corner slow_hot --schematic` on commit 2e36bd5) met
+every row but recovery, which read 1.50 mV against at most 1 mV. Vref settled at 407.10 mV with a
+step of 15.8 uV, and wake-up took 44.5 us. The same run on the extracted kernel gave no figure,
+because its last two hold ends before the first load differed by 410 uV. Both are listed in
+signoff/pending. tb/bias.spice there gave a unit current of 66.8 nA, 0.54 of typical, against the
+124.5 nA of slow_cold, so the bias loop's fall with temperature is the cause to mend.
+
 ## Running
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus (ivlng), Icarus
@@ -247,4 +287,4 @@ draws the kernel and measures the own rules on it, runs the tests, and then
 | tb/ | testbenches and the command benches for active current, drift, trim and noise |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
-| doc/ | design review, failure log and the layout picture |
+| doc/ | design review, failure log, the layout picture and the script that makes the results table |
