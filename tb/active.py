@@ -22,7 +22,7 @@ ROOT = sparo_points.ROOT
 # analog one holds the host's first ADC load.
 WINDOW = """
 let ready_rise = -1
-meas tran ready_rise when v({ready})=$&vhalf rise=1
+meas tran ready_rise when v(ready)=$&vhalf rise=1
 let t_from = ready_rise + 48u + 0.25u
 let t_to = t_from + 32u
 meas tran idd_mean avg i(vsupply) from=$&t_from to=$&t_to
@@ -89,10 +89,9 @@ print idd_ua
 """
 
 
-def start(folder, name, text):
+def start(folder, spiceinit, name, text):
     """Write one deck and start it as a single-thread ngspice process."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(sparo_points.kit_spiceinit(), folder / ".spiceinit")
+    shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / f"{name}.spice").write_text(text)
     log = open(folder / f"{name}.log", "w")
     print(f"start {name}", flush=True)
@@ -123,13 +122,13 @@ def main():
         raise RuntimeError(f"no kit standard cells at {cells}")
 
     # Start both parts
-    analog = start(folder, "analog", ANALOG_DECK.format(
+    analog = start(folder, spiceinit, "analog", ANALOG_DECK.format(
         header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"], top=top,
         drive=ROOT / "tb/drive.spice", adc=ROOT / "tb/adc.spice", host=ROOT / "tb/adc_host.spice",
-        window=WINDOW.format(ready="ready")))
-    logic = start(folder, "logic", LOGIC_DECK.format(
+        window=WINDOW))
+    logic = start(folder, spiceinit, "logic", LOGIC_DECK.format(
         header=settings["SIGNOFF_HEADER"], cells=cells, gates=ROOT / "spice/sparo_seq_gates.spice",
-        window=WINDOW.format(ready="ready")))
+        window=WINDOW))
 
     # Add the two currents
     analog_figures = finish(folder, analog, ("load_in_period", "idd_ua"))
