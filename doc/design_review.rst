@@ -336,10 +336,7 @@ The hand calculations use the following values:
        tracks through the reset, which was the reason for 0.25 pF. The offset falls to about
        1.6 mV at fast_hot. The refresh in cycle 15 must still settle, because pbias has a time
        constant near 0.8 us.
-     - rows vref_corners and drift (schematic, gate current modelled). The boost sources now have
-       a gate node of their own, which follows pbias while boost is low (failure log, "Held
-       biases at 70 C"), so bias_held carries 40 um2 of gate. The held capacitors stay at 0.25 pF,
-       and the sensitivity is open.
+     - rows vref_corners and drift (schematic, gate current modelled). The sensitivity is open.
    * - 25
      - The new bias loop falls with temperature, about -0.85 %/K at tt. The failure log gives
        0.54 of typical at ss and 70 C. Recovery is a single settling of the 12.9 mV droop over
@@ -355,10 +352,8 @@ The hand calculations use the following values:
        the OTA's bias a PTAT share so that its gm holds over temperature. More OTA current
        alone does not fit, because about 1.9 uA in the OTA brings the total near 2.8 uA against
        the 2.5 uA limit.
-     - confirmed on the schematic: 1.50 mV at ss, 70 C and 1.08 V (corner slow_hot, README), and
-       1.469 mV after the held-bias changes. An OTA of ten units gave 0.878 mV but breaks the
-       active current budget (failure log, "Recovery at ss and 70 C"). Open, listed in
-       signoff/pending (crossing_slow_hot)
+     - confirmed on the schematic: 1.50 mV at ss, 70 C and 1.08 V (corner slow_hot, README).
+       Open, listed in signoff/pending (crossing_slow_hot)
    * - 26
      - Every off code bit's bottom plate tied to vss. Each bit now has one thin-oxide device at
        VGS = 0 from its capacitor's common node to vss. For a bit that is on, it is the tie,

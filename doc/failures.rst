@@ -322,50 +322,64 @@ same corner and over the same window, and adds their currents: 1.717 and 0.229 u
 all at tt (run a1_tt, extracted kernel), against 1.978 uA from the single deck on the schematic.
 Each deck takes about 8 minutes.
 
-Held biases at 70 C
--------------------
+Held biases at 70 C, tried and reverted
+---------------------------------------
 
 Copies of the slow_cold drift point at 70 C on the extracted kernel, with saved waveforms, showed
 two held nodes that converged slowly. Leg A's held cascode gate follows pcasc while leg A is off,
-and pcasc came from 31 nA through a diode of 0.15u by 14u, which charged leg A's 2 pF over about
-15 us. The cascode bias now comes from 124 nA through a diode four times as wide, so its level
-is kept, and leg A's cascode gate then settled within two frames. The steps of the last three
-hold ends fell from 90.5, 51.6 and 26.5 uV to 77.6, 40.0 and 23.3 uV, still above the limit of
-10 uV.
+and pcasc comes from 31 nA through a diode of 0.15u by 14u, which charges leg A's 2 pF over about
+15 us. The OTA's held bias carries the boost sources' 96 um2 of gate beside the loads' 40 um2,
+so the refresh in cycle 15 removes only about half of its error, and the end of boost steps it
+up by about 18 mV through the boost sources' gate-drain capacitance.
 
-The OTA's held bias was the rest. bias_held carried the boost sources' 96 um2 of gate beside the
-loads' 40 um2, so the refresh in cycle 15 removed only about half of its error, and the end of
-boost stepped it up by about 18 mV through the boost sources' gate-drain capacitance. The boost
-sources now have a gate node of their own, which follows pbias while boost is low and holds
-through boost (review finding 24 asked for the same split). The same point then gave steps of
--3.7, -0.1 and -1.5 uV, and the tt point at 70 C 0.1, -0.4 and 2.7 uV, against 38.0 uV at tt
-before either change. The point decks now read ten hold ends. tb/ota.spice ties the new gate
-node to pbias, because it has no DC path while boost is held high. The bias draws 93 nA more at tt.
+Commit 91910ec changed two things. pcasc came from 124 nA through a diode four times as wide, and
+the boost sources got a gate node of their own, which followed pbias while boost was low and held
+through boost (the split that review finding 24 asks for). On copies of the extracted point the
+last steps then fell from 155.4 to 1.5 uV at slow_cold and 70 C and from 38.0 to 2.7 uV at tt and
+70 C, and signoff sim of tb/main.spice, tb/wake.spice, tb/powerup.spice, tb/powerdown.spice and
+tb/active.py on the extracted kernel met every row at each corner they run (active current
+2.083 uA). The point decks read ten hold ends, and tb/line.spice read two frames later.
+
+The one CI run of 91910ec then failed on the schematic. Wake-up at fast_hot read 59.51 us against
+50, because frame 1 ended 2.9 mV below the settled 384.19 mV: the boost sources' gate is frozen at
+the edge where boost rises, which is also the edge of the first kick. tb/ota.spice at fast_hot lost
+its operating point ("timestep too small" at trackb when en rises), with the new gate node tied
+to pbias in that testbench. Neither was run on the schematic before CI. No time was left for
+another CI run, so the circuit and testbenches went back to those of e589c98, whose CI run had
+passed. A next try must let the boost sources' gate follow pbias through the kick as well.
 
 Drift on the extracted kernel
 -----------------------------
 
-With the held biases mended, every drift point on the extracted kernel settled (last steps of at
-most 7.4 uV), but the drift row missed at tt and slow_cold: 77.8 and 89.9 ppm/C (signoff sim of
-tb/drift.py, runs xdr_tt and xdr_slow_cold, before the line testbench change below). At slow_cold
-the untrimmed Vref at mid codes fell 6.1 mV from 0 to 70 C, where the schematic's rose 0.8 mV, so
-the ideal PTAT code was 8.9, beyond the top of its range at 7, and the trimmed curve bowed by
-2.5 mV. At tt the trimmed Vref read 400.60, 402.23, 400.73, 400.64 and 400.04 mV at 0, 17.5,
-35, 52.5 and 70 C, while VGS_A and VGS_B moved smoothly at every point. A fit of Vref to the two
-gate-source voltages leaves 1 mV at 17.5 C, so part of the error comes from outside the core.
-The whole-circuit testbenches therefore still simulate the kernel's schematic. The PTAT range has
-to be centred for the extracted array, and the error at tt traced, before they can move.
+With the changes above, every drift point on the extracted kernel settled (last steps of at most
+7.4 uV), but the drift row missed at tt and slow_cold: 77.8 and 89.9 ppm/C (signoff sim of
+tb/drift.py on the circuit of 91910ec, runs xdr_tt and xdr_slow_cold). At slow_cold the
+untrimmed Vref at mid codes fell 6.1 mV from 0 to 70 C, where the schematic's rose 0.8 mV, so the
+ideal PTAT code was 8.9, beyond the top of its range at 7, and the trimmed curve bowed by 2.5 mV.
+At tt the trimmed Vref read 400.60, 402.23, 400.73, 400.64 and 400.04 mV at 0, 17.5, 35, 52.5 and
+70 C, while VGS_A and VGS_B moved smoothly at every point. A fit of Vref to the two gate-source
+voltages leaves 1 mV at 17.5 C, so part of the error comes from outside the core.
+
+Copies of the slow_cold point at 70 C and mid codes, each with a group of the extracted
+capacitors removed, split the shift. The schematic read 407.36 mV, the extracted devices with no
+capacitors 406.52 mV and the whole extracted netlist 398.88 mV. Removing the capacitors on the
+OTA's held nodes, on leg A's held gates, or on core_a, core_b, pbias and pcasc changed it by less
+than 0.5 mV, and removing those on X gave 402.38 mV. The largest of them join X to the bottom
+plates of C1 (69 fF), C3 (26 fF) and C2 (13 fF), so the extracted array has other ratios than the
+schematic, and the PTAT and value codes move. The other half of the shift was not traced, and
+the error at tt was not looked into. The next steps are X's routing kept off the bottom plates
+behind a shield, or fixed parts sized for the extracted ratios.
 
 Line testbench read inside the ramp's tail
 ------------------------------------------
 
-On the extracted kernel with the held biases mended, tb/line.spice gave no figure at tt and
-fast_hot, because its last two hold ends at 1.32 V differed by 73.2 and 150.7 uV against 50
-(runs xl_tt and xl_fast_hot). Saved waveforms of the fast_hot run showed steps of 1588, -773,
--783 and -150 uV over the four hold ends after the ramp, while the OTA's held cascode gate
-reconverged to pcasc. The testbench read only the third and fourth hold ends after the ramp. The
-run now ends two frames later, at 232 us, so the readings are the fifth and sixth hold ends after
-the ramp.
+On the extracted kernel with the changes above, tb/line.spice gave no figure at tt and fast_hot,
+because its last two hold ends at 1.32 V differed by 73.2 and 150.7 uV against 50 (runs xl_tt and
+xl_fast_hot). Saved waveforms of the fast_hot run showed steps of 1588, -773, -783 and -150 uV
+over the four hold ends after the ramp, while the OTA's held cascode gate reconverged to pcasc.
+The testbench reads only the third and fourth hold ends after the ramp. A run two frames longer
+(232 us) read the fifth and sixth, and settled within 1.2 uV at every corner on the schematic
+(runs sl2_tt, sl2_slow_cold and sl2_fast_hot). That change went back with the circuit.
 
 Recovery at ss and 70 C
 -----------------------
@@ -380,7 +394,7 @@ unit (0.54 of typical at ss and 70 C). Three runs of that corner were recorded.
 * With the boost sources' own gate node as well: 1.469 mV (run sh7b_main).
 * A copy of that run's netlist with the OTA's load at ten units instead of eight: 0.878 mV. That
   adds about 250 nA at tt, which takes the active current over the issue's design budget of
-  2.2 uA, so the load stays at eight units.
+  2.2 uA.
 
-An OTA bias share that rises with temperature, as the review's finding 25 proposes, is the
-remaining fix.
+None of the three is in the circuit. An OTA bias share that rises with temperature, as the
+review's finding 25 proposes, is the remaining fix.

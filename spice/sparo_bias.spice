@@ -19,10 +19,10 @@ xcasc_b gate_hv pcasc source_b2 vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=
 xdiode_hv gate_hv gate_hv vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ subthreshold at 62 nA
 
 * Cascode gate
-xcasc_diode1 casc_mid pcasc vdd vdd sg13_lv_pmos w=0.6u l=7u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u by 14u at 124 nA leaves about 0.16 V across each unit source
-xcasc_diode2 pcasc pcasc casc_mid vdd sg13_lv_pmos w=0.6u l=7u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ second half of the diode
-xcasc_sink1 pcasc gate_hv vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two HV units in parallel, 124 nA: pcasc drives 2.3 pF of held gates
-xcasc_sink2 pcasc gate_hv vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ second unit
+xcasc_diode1 casc_mid pcasc vdd vdd sg13_lv_pmos w=0.15u l=7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 14 um diode leaves about 0.16 V across each unit source
+xcasc_diode2 pcasc pcasc casc_mid vdd sg13_lv_pmos w=0.15u l=7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ second half of the diode
+xcasc_sink1 pcasc gate_hv casc_sink vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two HV units in series, 31 nA
+xcasc_sink2 casc_sink gate_hv vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ second half
 
 * Run detector
 * sense is high while half a unit, through a cascode, beats a copy of the LV stack three times as long.

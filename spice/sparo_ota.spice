@@ -20,7 +20,7 @@ xload_source load_source bias_held vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p 
 xload_casc out casc_held load_source vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit cascodes
 
 * Boost load, 24 units
-xboost_source boost_source boost_bias vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 3.0 uA more in boost
+xboost_source boost_source bias_held vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 3.0 uA more in boost
 xboost_casc out boost_casc boost_source vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ unit cascodes
 
 * Boost switch on the cascode gates
@@ -28,12 +28,6 @@ xboost_casc out boost_casc boost_source vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.1
 * device would sit at VGS = 0 against the boost gates pulled to vdd and leak into the held node.
 xboost_pass casc_held boost boost_casc vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gates only, longer for low leakage into casc_held
 xboost_off boost_casc boost vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the boost cascodes off
-
-* Boost source gate
-* The boost sources have a gate node of their own, which follows pbias while boost is low and holds
-* through boost. Their 96 um2 of gate then neither slows the refresh of bias_held nor carries the
-* step of boost's end into it.
-xtrack_boost_p pbias boost boost_bias vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, passes pbias near vdd
 
 * Held bias
 * The load and cascode gates are sampled from the shared bias in cycle 15 only (track) and held
@@ -45,7 +39,7 @@ xtrack_bias_n pbias track bias_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as
 xtrack_bias_p pbias trackb bias_held vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pbias near vdd
 xtrack_casc_n pcasc track casc_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, little charge
 xtrack_casc_p pcasc trackb casc_held vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes pcasc near vdd
-xhold_bias bias_held vdd cap_cmim w=12.9u l=12.9u $ 0.25 pF to vdd, with the load gates a refresh settles within cycle 15
+xhold_bias bias_held vdd cap_cmim w=12.9u l=12.9u $ 0.25 pF to vdd, with the gates a refresh settles within cycle 15
 xhold_casc casc_held vdd cap_cmim w=12.9u l=12.9u $ 0.25 pF to vdd
 
 * Power-down

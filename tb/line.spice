@@ -8,7 +8,7 @@
 .param vlow=1.08
 .param vhigh=1.32
 .param tramp=128u
-.param tstop=232u
+.param tstop=200u
 vsupply vdd 0 pwl(0 {vlow} {tramp} {vlow} {tramp+6u} {vhigh})
 
 .ic v(vref)=0.4 v(xdut.vdd_gated)=0

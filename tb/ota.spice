@@ -54,9 +54,6 @@ vlevel level_x level_servo dc 0 ac 1
 * between the capacitor network (fb) and the input gate (x).
 .subckt hold_loop vdd en boost track trackb pbias pcasc vx_level target fb x
 xota vdd 0 en boost track trackb pbias pcasc x out sparo_ota
-* Tie the boost sources' gate to pbias, the level it holds through boost. It has no DC path of
-* its own while boost is high.
-rboost_gate pbias xota.boost_bias 1
 eservo servo vx_level out target 10
 lservo servo x 1e10
 xc3 fb c3 cap_cmim w=14.80u l=14.80u $ C3 at mid code, 331 fF

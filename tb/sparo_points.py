@@ -15,11 +15,11 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# Each point reads the hold ends of frames 0 to 9 and gives a figure only when the last two lie
-# within SETTLE_LIMIT_UV of each other. At 70 C on slow devices the extracted kernel's steps fall
-# below 5 uV from the eighth hold end.
-HOLD_ENDS = 10
-STOP_TIME = "184u"
+# Each point reads the hold ends of frames 0 to 11 and gives a figure only when the last two lie
+# within SETTLE_LIMIT_UV of each other. At 70 C on slow devices the OTA's held cascode bias still
+# converges by about half a frame's error each frame, so nine hold ends left too little margin.
+HOLD_ENDS = 12
+STOP_TIME = "216u"
 SETTLE_LIMIT_UV = 10.0
 
 POINT_DECK = """Sparo whole-circuit point

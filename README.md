@@ -169,30 +169,30 @@ under Extracted kernel below.
 ### Extracted kernel
 
 The whole-circuit testbenches were also run on the kernel's extracted netlist, one `signoff sim`
-for each testbench and corner, with signoff/sparo.toml listing the kernel with its layout, on the
-circuit of this commit. Every point and reading settled there, and every row below was met except
-drift at tt and slow_cold, which missed with 77.8 and 89.9 ppm/C. At slow_cold the ideal PTAT code
-was 8.9, beyond the top of its range, and at tt the trimmed Vref read 1.6 mV high at 17.5 C. That
-is why the table above still comes from the schematic. tb/line.spice ran there only with its
-earlier reading times and gave no figure at tt and fast_hot (see doc/failures.rst), tb/trim.py and
-tb/noise.py were not run there with this circuit, and tb/drift.py was stopped at fast_hot.
+for each testbench and corner on the tree of commit 2e36bd5, where signoff/sparo.toml listed the
+kernel with its layout. Every row below was met there, except the drift rows at tt and slow_cold.
+Those points at 70 C did not settle (last steps of 38.0 and 155.4 uV against 10), so the drift
+testbench gave no figure. That is why the table above still comes from the schematic.
 
 | Row | Unit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| vref_corners | mV | 398.31 | 404.96 | 380.37 |
+| vref_corners | mV | 397.86 | 404.69 | 379.48 |
 | wakeup | us | 40.51 | 44.51 | 43.51 |
 | wakeup_early | us | 40.04 | 44.04 | 43.04 |
-| recovery | mV | 0.184 | 0.144 | 0.413 |
-| ready_error | % | 0.0774 | 0.00494 | 0.118 |
+| recovery | mV | 0.199 | 0.137 | 0.459 |
+| ready_error | % | 0.0838 | 0.134 | 0.0421 |
 | adc_capture | % | 0.0231 | 0.0166 | 0.0297 |
-| powerup_ready_error | % | 0.0684 | 0.0141 | 0.114 |
-| powerdown_current | nA |  |  | 1.864 |
-| active_current | uA | 2.083 |  |  |
-| drift | ppm/C | 77.8 | 89.9 | not run |
-| settle_main | uV | 3.5 | 6.4 | 4.1 |
-| settle_wake | uV | 1.4 | 0.7 | 2.2 |
-| settle_powerup | uV | 0.5 | 0.4 | 5.5 |
-| settle_drift | uV | 7.4 | 4.2 | not run |
+| line_regulation | %/V | 0.110 | 0.278 | 0.123 |
+| powerup_ready_error | % | 0.0974 | 0.152 | 0.0466 |
+| powerdown_current | nA | 0.150 | 0.0449 | 1.849 |
+| active_current | uA | 1.946 |  |  |
+| drift | ppm/C | no figure | no figure | 27.92 |
+| noise (stretch) | uVrms | 310.9 | 301.3 | 353.3 |
+| settle_main | uV | 19.4 | 36.9 | 20.5 |
+| settle_wake | uV | 24.4 | 35.0 | 22.8 |
+| settle_line_low, settle_line_high | uV | 26.3, 29.2 | 39.6, 8.0 | 23.0, 42.1 |
+| settle_powerup | uV | 3.5 | 11.2 | 7.1 |
+| settle_drift | uV | no figure | no figure | 10.0 |
 
 ## Crossing corners
 
@@ -243,12 +243,13 @@ bias_ok rising 0.69 us before the unit current last entered its 10% band (bias_o
 ### Slow devices at 70 C
 
 The corner slow_hot of signoff/crossings.toml is ss at 70 C and 1.08 V with the passives of
-slow_cold, where the bias current is lowest. tb/main.spice there on the schematic of this commit's
-circuit (`signoff sim signoff/crossings.toml main --corner slow_hot`) met every row but recovery,
-which read 1.469 mV against at most 1 mV. Vref settled at 407.36 mV with a step of 4.8 uV, and
-wake-up took 44.5 us. tb/bias.spice there gave a unit current of 66.8 nA, 0.54 of typical,
-against the 124.5 nA of slow_cold (commit 2e36bd5, whose unit branch is unchanged), and the hold loop's time constant follows it. The case is
-listed in signoff/pending, and doc/failures.rst keeps the three runs made against it.
+slow_cold, where the bias current is lowest. tb/main.spice there on the schematic
+(`signoff sim signoff/crossings.toml main --corner slow_hot --schematic` on commit 2e36bd5) met
+every row but recovery, which read 1.50 mV against at most 1 mV. Vref settled at 407.10 mV with a
+step of 15.8 uV, and wake-up took 44.5 us. The same run on the extracted kernel gave no figure,
+because its last two hold ends before the first load differed by 410 uV. Both are listed in
+signoff/pending. tb/bias.spice there gave a unit current of 66.8 nA, 0.54 of typical, against the
+124.5 nA of slow_cold, so the bias loop's fall with temperature is the cause to mend.
 
 ## Running
 
