@@ -334,11 +334,11 @@ up by about 18 mV through the boost sources' gate-drain capacitance.
 
 Commit 91910ec changed two things. pcasc came from 124 nA through a diode four times as wide, and
 the boost sources got a gate node of their own, which followed pbias while boost was low and held
-through boost (the split that review finding 24 asks for). On copies of the extracted point the
-last steps then fell from 155.4 to 1.5 uV at slow_cold and 70 C and from 38.0 to 2.7 uV at tt and
-70 C, and signoff sim of tb/main.spice, tb/wake.spice, tb/powerup.spice, tb/powerdown.spice and
-tb/active.py on the extracted kernel met every row at each corner they run (active current
-2.083 uA). The point decks read ten hold ends, and tb/line.spice read two frames later.
+through boost (the split that review finding 24 asks for). On the same copy of the extracted
+slow_cold point at 70 C the step at the twelfth hold end fell from 26.5 to 1.5 uV, and the tt
+point at 70 C gave 2.7 uV there, where tb/drift.py of 2e36bd5 had stopped on 38.0 uV. signoff
+sim of tb/main.spice, tb/wake.spice, tb/powerup.spice, tb/powerdown.spice and tb/active.py on the
+extracted kernel met every row at each corner they run (active current 2.083 uA). The point decks read ten hold ends, and tb/line.spice read two frames later.
 
 The one CI run of 91910ec then failed on the schematic. Wake-up at fast_hot read 59.51 us against
 50, because frame 1 ended 2.9 mV below the settled 384.19 mV: the boost sources' gate is frozen at
