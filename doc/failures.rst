@@ -393,8 +393,38 @@ unit (0.54 of typical at ss and 70 C). Three runs of that corner were recorded.
 * The stronger cascode bias above: 1.497 mV (run sh7_main).
 * With the boost sources' own gate node as well: 1.469 mV (run sh7b_main).
 * A copy of that run's netlist with the OTA's load at ten units instead of eight: 0.878 mV. That
-  adds about 250 nA at tt, which takes the active current over the issue's design budget of
-  2.2 uA.
+  adds about 250 nA at tt, which takes the active current over the design budget of 2.2 uA.
 
 None of the three is in the circuit. An OTA bias share that rises with temperature, as the
 review's finding 25 proposes, is the remaining fix.
+
+OTA bias of its own
+-------------------
+
+The entries above share one cause. The OTA's load and cascode gates were sampled from the shared
+bias in cycle 15 and held, because leg A kicks pbias and pcasc when it switches. The held bias
+converged by about half its error each frame, and its level, and so the hold loop's gm, followed
+the bias unit, which falls about 0.85 %/K and follows the difference between the HV and LV
+thresholds. The OTA now has a bias of its own, sparo_otabias, outside the drawn kernel. It is a
+weak-inversion beta multiplier whose resistor (1.15 Mohm of rppd) carries UT ln 8, so the OTA
+input's gm depends on the resistor and the slope factor only. Nothing else loads obias and ocasc,
+so leg A's switching does not reach them, and the OTA's hold switches, the track gate of the phase
+generator and the row phase_gap_leg_track are gone. Its start-up pulls obias down while a unit
+copy of the loop current is absent. It starts within 2.5 us of enable at tt (tb/bias.spice, row
+ota_bias_startup), and the input's gm is 0.93, 1.00 and 1.18 of its tt value at slow_cold, tt and
+fast_hot (tb/ota.spice, row ota_gm). Both are signoff sim runs on the schematic. The block draws
+about 180 nA at tt.
+
+Boost kick on the OTA's own bias
+--------------------------------
+
+With the boost sources' gates left on obias, the first run of tb/main.spice at tt on the
+schematic read a hold end of 419.9 mV in frame 2 against a settled 402.0 mV, a wake-up of
+72.5 us and a ready error of 4.47 %. Frame 1 had ended at 401.9 mV. boost falls on the clock
+edge that starts the sample of frame 2. The boost sources' channel charge then went onto obias,
+and the auto-zero took in the OTA's current before the bias had recovered, so X moved by about
+4 mV between the auto-zero and the hold end. The boost sources' gate now sits on a node of its
+own, joined to obias by a transmission gate while boost is high and pulled weakly to vdd while it
+is low. The same run then read 40.5 us of wake-up, a ready error of 0.012 % and a settling step
+of 0.1 uV (run main_tt). At slow_cold and fast_hot it read 43.5 and 46.5 us, with steps of 0.8 and
+1.7 uV, where the held bias had left 3.4 and 9.8 uV in the CI run of 368287e.

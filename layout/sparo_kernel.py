@@ -34,10 +34,12 @@ ROWS = [
     ("phase switches", ["xscnet.xsw_c1_a", "xscnet.xsw_c1_b", "xscnet.xsw_c2_a", "xscnet.xsw_c2_gnd",
                         "xscnet.xsw_c3_reset", "xscnet.xsw_c3_fb", "xscnet.xsw_hold", "xscnet.xsw_az",
                         "xscnet.xsw_az_dummy"]),
-    ("ota input", ["xota.xin", "xota.xregulate", "xota.xcasc", "xota.xboost_pass", "xota.xtrack_*_n"]),
+    ("ota input", ["xota.xin", "xota.xregulate", "xota.xcasc", "xota.xboost_gate_n",
+                   "xota.xboost_inv_n"]),
     ("ota load", ["xota.xload_source", "xota.xload_casc", "xota.xboost_casc", "xota.xregulate_source",
                   "xota.xregulate_casc"]),
-    ("ota boost", ["xota.xboost_source", "xota.xboost_off", "xota.xtrack_*_p"]),
+    ("ota boost", ["xota.xboost_source", "xota.xboost_gate_p", "xota.xboost_gate_off",
+                   "xota.xboost_inv_p"]),
     ("core units", ["xcore.xunit_*", "xcore.xswitch_a", "xcore.xswitch_b", "xcore.xtrack_*_n"]),
     ("core legs", ["xcore.xsource_a", "xcore.xcasc_a", "xcore.xsource_b", "xcore.xcasc_b", "xcore.xtrack_*_p"]),
     ("thick nmos", ["xcore.xkick_inv_n", "xcore.xhold_nand_n?", "xcore.xhold_inv_n", "xcore.xdelay*_n",
@@ -47,11 +49,12 @@ ROWS = [
 ]
 UNITS = "xcore.xunit_*"
 ARRAY = "xscnet.xc[123]_*"
-CAPACITORS = [(["xcore.xhold_*", "xota.xhold_*"], 4), (["xscnet.xc_hold*"], 3)]  # patterns, cells in a row
+CAPACITORS = [(["xcore.xhold_*", "xota.xdecouple_*"], 4), (["xscnet.xc_hold*"], 3)]  # patterns, cells in a row
 
 PITCH = 0.5  # routing grid of Metal2 to Metal4
 WIDTH = 0.24
 TRACKS = 5  # bottom-plate tracks under a row of unit capacitors
+QUIET = {"obias", "ocasc"}  # bias nets with an empty track or column on each side
 MIM_AREA = 1.30  # MIM.f, which a 1.14 um square misses by 0.0004 um2
 
 
@@ -460,15 +463,31 @@ def draw_capacitor(canvas, device, x, y, slot):
 # Routing
 
 def trunk_columns(spans, first):
-    """A Metal3 trunk for each net, sharing a column where the spans leave 1 um between them."""
+    """A Metal3 trunk for each net, sharing a column where the spans leave 1 um between them.
+
+    A quiet net has a column to itself between two empty ones."""
     columns, ends = {}, []
     ordered = sorted(spans.items(), key=lambda item: (item[0] not in first, first.index(item[0]) if item[0] in first else 0,
                                                       item[1][0], str(item[0])))
     for net, (low, high) in ordered:
+        if net in QUIET:
+            ends += [math.inf, math.inf, math.inf]
+            columns[net] = 0.5 + (len(ends) - 2) * PITCH
+            continue
         free = len(ends) if net in first else next((index for index, end in enumerate(ends) if end + 1.0 < low), len(ends))
         ends[free:free + 1] = [high]
         columns[net] = 0.5 + free * PITCH
     return columns, len(ends)
+
+
+def channel_tracks(nets, bottom):
+    """Metal4 track heights of a row's channel, with an empty track on each side of a quiet net."""
+    tracks, slot = {}, 0
+    for net in sorted(nets):
+        slot += net in QUIET
+        tracks[net] = bottom + slot * PITCH
+        slot += 1 + (net in QUIET)
+    return tracks, slot
 
 
 def main():
@@ -497,10 +516,10 @@ def main():
     base, channels = 0.0, []
     for row in rows:
         pins, top = draw_row(canvas, row, -1.0, base)
-        nets = sorted({net for net, _, _ in pins})
-        channels.append((pins, {net: top + 1.1 + index * PITCH for index, net in enumerate(nets)}))
-        base = top + 1.6 + len(nets) * PITCH
-        print(f"sparo_kernel.py: row {row.name}: {len(row.devices)} devices, {len(nets)} tracks")
+        tracks, slots = channel_tracks({net for net, _, _ in pins}, top + 1.1)
+        channels.append((pins, tracks))
+        base = top + 1.6 + slots * PITCH
+        print(f"sparo_kernel.py: row {row.name}: {len(row.devices)} devices, {len(tracks)} tracks")
 
     # Draw the capacitors in a cell of their own: the array, then rows of hold capacitors
     side = canvas.target = canvas.layout.create_cell("capacitors")

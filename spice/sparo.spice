@@ -2,6 +2,7 @@
 .include sparo_pins.spice
 .include sparo_phases.spice
 .include sparo_bias.spice
+.include sparo_otabias.spice
 .include sparo_kernel.spice
 
 .subckt sparo vdd vss en clk ptat_code2 ptat_code1 ptat_code0 ctat_code2 ctat_code1 ctat_code0
@@ -17,29 +18,19 @@ xpins vdd vdd_gated vss en clk ptat_code2 ptat_code1 ptat_code0 ctat_code2 ctat_
 + value_selb5 value_selb4 value_selb3 value_selb2 value_selb1 value_selb0 bias_ok sparo_pins
 
 * Phase generator
-xphases vdd_gated vss sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb
-+ sparo_phases
+xphases vdd_gated vss sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
 
 * Bias
 xbias vdd vss en_hv pbias pcasc bias_ok sparo_bias
+xotabias vdd vss en_hv obias ocasc sparo_otabias
 
 * Core, capacitor network and OTA
-xkernel vdd vss en_hv kick leg_on boost track trackb pbias pcasc p1 p1e p1eb p2 ph
+xkernel vdd vss en_hv kick leg_on boost obias ocasc pbias pcasc p1 p1e p1eb p2 ph
 + ptat_sel2 ptat_sel1 ptat_sel0 ctat_sel2 ctat_sel1 ctat_sel0
 + value_sel5 value_sel4 value_sel3 value_sel2 value_sel1 value_sel0
 + ptat_selb2 ptat_selb1 ptat_selb0 ctat_selb2 ctat_selb1 ctat_selb0
 + value_selb5 value_selb4 value_selb3 value_selb2 value_selb1 value_selb0
 + core_a core_b x out vref sparo_kernel
-
-* Estimated wire loads
-* The kernel's own wiring is in its extracted netlist. The whole-circuit testbenches simulate the
-* kernel's schematic for now, so its four busiest nets carry estimates here.
-xwire_pbias pbias vdd cap_cmim w=3.6u l=3.6u $ about 20 fF of routing to core and OTA
-xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u $ about 20 fF of routing to core and OTA
-xwire_core_a core_a vss cap_cmim w=3.2u l=3.2u $ about 15 fF between core and arrays
-xwire_core_b core_b vss cap_cmim w=3.2u l=3.2u $ about 15 fF between core and arrays
-xwire_x x vss cap_cmim w=5.1u l=5.1u $ about 40 fF on X, as extracted
-xwire_out out vss cap_cmim w=3.6u l=3.6u $ about 20 fF on the OTA output
 
 * Wake-up sequencer
 * Sequencer bridges use half of vdd as their threshold and drive full vdd, which the drivers in

@@ -89,9 +89,8 @@ xwait_limit2 wait_n3 gate_hv vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd
 xwait_cap vdd wait vdd vdd sg13_lv_pmos w=4u l=7u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 0.25 pF, tied to vdd so wait follows a supply ramp
 
 * Latch the run
-* Once bias_ok is up, wait is held low until en falls. The first kick connects the OTA's held bias
-* capacitors, which sit at vdd, to pbias and pcasc, and the dip it causes must not reset the
-* sequencer again.
+* Once bias_ok is up, wait is held low until en falls, so that a dip of pbias and pcasc when leg A
+* of the core switches cannot reset the sequencer again.
 xlatch_a wait bias_ok latch_mid vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ beats the minimum pull-up of sense
 xlatch_b latch_mid en vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lets en low recharge wait
 

@@ -1,6 +1,5 @@
 * Sparo phase generator
-.subckt sparo_phases vdd_gated vss sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on
-+ track trackb
+.subckt sparo_phases vdd_gated vss sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on
 
 * Invert sample
 xsample_n sample_n sample vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic default, long channel
@@ -94,41 +93,6 @@ xleg_set_pa leg_mid core_on vdd_gated vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0.
 xleg_set_pb leg_n p1 leg_mid vdd_gated sg13_lv_pmos w=1.2u l=0.5u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ series pair
 xleg_n leg_on leg_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one small core switch plus wire
 xleg_p leg_on leg_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one small core switch plus wire
-
-* Delay core_on for the track gate
-* track and leg_on both rise on the clock edge that opens cycle 15. The OTA's refresh dumps the
-* charge of its stale held bias onto pbias and pcasc, and leg A's gates, which are cut from the
-* shared bias only a few HV gate delays after leg_on rises, kept part of that step. The step
-* shrinks from frame to frame as the OTA's held bias converges, so leg A's current, and Vref,
-* wandered by about 1 mV on the extracted kernel. track now rises about 75 ns later at tt, well after leg
-* A's gates are held, and still falls with core_on.
-xtrack_slow1_n track_slow1 core_on vss vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
-xtrack_slow1_p track_slow1 core_on vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xtrack_slow2_n track_slow2 track_slow1 vss vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ delay stage, weak
-xtrack_slow2_p track_slow2 track_slow1 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ delay stage, weak
-xtrack_slow1_c track_slow1 vss cap_cmim w=6u l=6u $ about 55 fF on each stage sets the delay with the 8 um stages
-xtrack_slow2_c track_slow2 vss cap_cmim w=6u l=6u $ about 55 fF on each stage sets the delay with the 8 um stages
-xtrack_late_n_n track_late_n track_slow2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ restores the slow edge, small crowbar
-xtrack_late_n_p track_late_n track_slow2 vdd_gated vdd_gated sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the slow edge, small crowbar
-xtrack_late_n track_late track_late_n vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic default
-xtrack_late_p track_late track_late_n vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
-
-* Drive track from kick, or from core_on and its delayed copy while p2 is high and ph is low
-* The OTA's bias follows the shared bias only in cycle 15 after ph has fallen, and in the first four
-* cycles after reset while kick is high, when the held gates still sit at vdd. p2 only rises after
-* core_on has fallen at the start of cycle 2, so the gate cannot pulse there.
-xtrack_set_nb trackb kick vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic default
-xtrack_set_n1 trackb core_on track_mid1 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of four
-xtrack_set_n2 track_mid1 p2 track_mid2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of four
-xtrack_set_n3 track_mid2 phb track_mid3 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of four
-xtrack_set_n4 track_mid3 track_late vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series of four
-xtrack_set_pb track_top kick vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series with the four below
-xtrack_set_p1 trackb core_on track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
-xtrack_set_p2 trackb p2 track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
-xtrack_set_p3 trackb phb track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
-xtrack_set_p4 trackb track_late track_top vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic default
-xtrack_n track trackb vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two minimum switch gates
-xtrack_p track trackb vdd_gated vdd_gated sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two minimum switch gates
 
 * Estimated wire loads
 xwire_p1 p1 vss cap_cmim w=2.5u l=2.5u $ about 10 fF to the capacitor arrays

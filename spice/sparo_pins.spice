@@ -41,12 +41,15 @@ xreset_nand_pc reset_nand bias_ok vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p 
 xreset_n_n reset_n reset_nand vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a few flop reset pins plus wire
 xreset_n_p reset_n reset_nand vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a few flop reset pins plus wire
 
-* Clamp the switch gates and ready in power-down
+* Clamp the switch gates, boost and ready in power-down
+* boost also drives an inverter on vdd inside the OTA, which would draw crowbar current from a
+* floating input.
 xclamp_p1 p1 en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds an unpowered node, no fight
 xclamp_p1e p1e en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
 xclamp_p2 p2 en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
 xclamp_ph ph en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
 xclamp_leg_on leg_on en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
+xclamp_boost boost en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
 xclamp_ready ready en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as p1
 
 * Buffer the clock

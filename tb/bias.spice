@@ -1,6 +1,7 @@
 * Sparo bias start-up, unit current, bias_ok and core levels
 .include ../spice/sparo_bias.spice
 .include ../spice/sparo_core.spice
+.include ../spice/sparo_otabias.spice
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -24,14 +25,6 @@ xwire_pcasc pcasc vdd cap_cmim w=3.6u l=3.6u
 xwire_core_a core_a 0 cap_cmim w=2.5u l=2.5u
 xwire_core_b core_b 0 cap_cmim w=2.5u l=2.5u
 
-* OTA sources, 8 normal and 24 boost units
-xota_source ota_source pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xota_casc ota_drain pcasc ota_source vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xota_load ota_drain ota_drain 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xboost_source boost_source pbias vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xboost_casc boost_drain pcasc boost_source vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xboost_load boost_drain boost_drain 0 0 sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-
 * Mirrored unit source
 xunit_source unit_source pbias vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xunit_casc unit_drain pcasc unit_source vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -50,16 +43,26 @@ xramp_wire_pbias ramp_pbias ramp_vdd cap_cmim w=3.6u l=3.6u
 xramp_wire_pcasc ramp_pcasc ramp_vdd cap_cmim w=3.6u l=3.6u
 xramp_wire_core_a ramp_core_a 0 cap_cmim w=2.5u l=2.5u
 xramp_wire_core_b ramp_core_b 0 cap_cmim w=2.5u l=2.5u
-xramp_ota_source ramp_ota_source ramp_pbias ramp_vdd ramp_vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xramp_ota_casc ramp_ota_drain ramp_pcasc ramp_ota_source ramp_vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xramp_ota_load ramp_ota_drain ramp_ota_drain 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xramp_boost_source ramp_boost_source ramp_pbias ramp_vdd ramp_vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xramp_boost_casc ramp_boost_drain ramp_pcasc ramp_boost_source ramp_vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xramp_boost_load ramp_boost_drain ramp_boost_drain 0 0 sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xramp_unit_source ramp_unit_source ramp_pbias ramp_vdd ramp_vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xramp_unit_casc ramp_unit_drain ramp_pcasc ramp_unit_source ramp_vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 vramp_unit ramp_unit_drain ramp_unit_load 0
 xramp_unit_load ramp_unit_load ramp_unit_load 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* OTA bias with a mirrored unit, from the same enable and on the supply ramp
+xotabias vdd 0 en obias ocasc sparo_otabias
+xota_decouple_obias obias vdd cap_cmim w=12.9u l=12.9u
+xota_decouple_ocasc ocasc vdd cap_cmim w=12.9u l=12.9u
+xota_unit_source ota_unit_source obias vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xota_unit_casc ota_unit_drain ocasc ota_unit_source vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+vota_unit ota_unit_drain ota_unit_load 0
+xota_unit_load ota_unit_load ota_unit_load 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xramp_otabias ramp_vdd 0 ramp_en ramp_obias ramp_ocasc sparo_otabias
+xramp_ota_decouple_obias ramp_obias ramp_vdd cap_cmim w=12.9u l=12.9u
+xramp_ota_decouple_ocasc ramp_ocasc ramp_vdd cap_cmim w=12.9u l=12.9u
+xramp_ota_unit_source ramp_ota_unit_source ramp_obias ramp_vdd ramp_vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xramp_ota_unit_casc ramp_ota_unit_drain ramp_ocasc ramp_ota_unit_source ramp_vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+vramp_ota_unit ramp_ota_unit_drain ramp_ota_unit_load 0
+xramp_ota_unit_load ramp_ota_unit_load ramp_ota_unit_load 0 0 sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Power-down
 vpd_supply vdd pd_vdd 0
@@ -75,7 +78,7 @@ xpd_wire_pcasc pd_pcasc vdd cap_cmim w=3.6u l=3.6u
 .control
 set num_threads=1
 save v(en) v(bias_ok) i(vunit) i(vbias_supply) v(core_a) v(core_b)
-save v(ramp_vdd) v(ramp_ok) i(vramp_unit) i(vpd_supply)
+save v(ramp_vdd) v(ramp_ok) i(vramp_unit) i(vpd_supply) i(vota_unit) i(vramp_ota_unit)
 echo "bias bench: transient from a dead start, 26 us"
 tran 5n 26u uic
 
@@ -93,6 +96,12 @@ let rfinal = -1
 let rlast = -1
 let rok = -1
 let pd_supply = -1
+let ota_settled = -1
+let ota_final = -1
+let ota_previous = -1
+let ota_last = -1
+let ota_ramp_final = -1
+let ota_ramp_last = -1
 
 * Read the settled values, before leg A runs and over the last two windows
 meas tran ten when v(en)=$&vhalf rise=1
@@ -104,6 +113,10 @@ meas tran vgs_b avg v(core_b) from=25u to=26u
 meas tran supply avg i(vbias_supply) from=25u to=26u
 meas tran rfinal avg i(vramp_unit) from=25u to=26u
 meas tran pd_supply avg i(vpd_supply) from=25u to=26u
+meas tran ota_settled avg i(vota_unit) from=13u to=14u
+meas tran ota_final avg i(vota_unit) from=25u to=26u
+meas tran ota_previous avg i(vota_unit) from=24u to=25u
+meas tran ota_ramp_final avg i(vramp_ota_unit) from=25u to=26u
 
 * Find the last entry into the 10 % band and the first rise of bias_ok
 if isettled > 1e-9
@@ -115,6 +128,14 @@ meas tran tok when ok_level=0 rise=1 td=0.1u
 if rfinal > 1e-9
   let ramp_band = abs(i(vramp_unit) / rfinal - 1)
   meas tran rlast when ramp_band=0.1 cross=last
+end
+if ota_settled > 1e-9
+  let ota_band = abs(i(vota_unit) / ota_settled - 1) * (time lt 14e-6)
+  meas tran ota_last when ota_band=0.1 cross=last
+end
+if ota_ramp_final > 1e-9
+  let ota_ramp_band = abs(i(vramp_ota_unit) / ota_ramp_final - 1)
+  meas tran ota_ramp_last when ota_ramp_band=0.1 cross=last
 end
 let ramp_ok_level = v(ramp_ok) - 0.5 * v(ramp_vdd)
 meas tran rok when ramp_ok_level=0 rise=1 td=0.1u
@@ -166,6 +187,26 @@ if rlast > 0 and rok > 0
   print ramp_ok_delay_us
 else
   echo "bias bench failed: bias_ok never rose on the supply ramp"
+end
+if ten > 0 and ota_last > ten
+  let ota_startup_us = (ota_last - ten) * 1e6
+  print ota_startup_us
+else
+  echo "bias bench failed: no start-up time of the OTA bias after enable"
+end
+if ota_final > 1e-9 and ota_previous > 1e-9
+  let ota_unit_na = ota_final * 1e9
+  let ota_unit_step_pct = 100 * (ota_final - ota_previous) / ota_final
+  print ota_unit_na
+  print ota_unit_step_pct
+else
+  echo "bias bench failed: no unit current of the OTA bias"
+end
+if ota_ramp_final > 1e-9 and ota_ramp_last > 0
+  let ota_ramp_start_us = ota_ramp_last * 1e6
+  print ota_ramp_start_us
+else
+  echo "bias bench failed: the OTA bias did not start on the supply ramp"
 end
 if pd_supply > -1
   let pd_supply_na = pd_supply * 1e9

@@ -1,5 +1,6 @@
 * Sparo kernel auto-zero level
 .include ../spice/sparo_kernel.spice
+.include ../spice/sparo_otabias.spice
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -17,11 +18,14 @@ ibias pbias 0 125n
 xcasc_diode pcasc pcasc vdd vdd sg13_lv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 icasc pcasc 0 125n
 
+* OTA bias
+xotabias vdd 0 high obias ocasc sparo_otabias
+
 * Sample phase with auto-zero
-* p1 and p1e are closed, so the OTA sits in unity feedback at X. kick and leg_on are high, so leg A runs
-* on gates that follow the shared bias, and track keeps the OTA's held bias on it too. boost, p2 and ph
-* are low. The codes are at mid range (100, 100 and 100000).
-xdut vdd 0 high high high 0 high 0 pbias pcasc high high 0 0 0
+* p1 and p1e are closed, so the OTA sits in unity feedback at X. kick and leg_on are high, so leg A
+* runs on gates that follow the shared bias. boost, p2 and ph are low. The codes are at mid range
+* (100, 100 and 100000).
+xdut vdd 0 high high high 0 obias ocasc pbias pcasc high high 0 0 0
 + high 0 0 high 0 0
 + high 0 0 0 0 0
 + 0 high high 0 high high

@@ -4,11 +4,13 @@
 
 * Supply ramp
 * The circuit wakes at 1.08 V. The supply ramps to 1.32 V in 6 us at tramp, in about frame 7, and
-* each supply is read at the last hold end before the ramp and at the last hold end of the run.
+* each supply is read at the last hold end before the ramp and at the last hold end of the run. The
+* run ends six hold ends after the ramp, because the extracted kernel still moves by up to 64 uV at
+* the fourth.
 .param vlow=1.08
 .param vhigh=1.32
 .param tramp=128u
-.param tstop=200u
+.param tstop=232u
 vsupply vdd 0 pwl(0 {vlow} {tramp} {vlow} {tramp+6u} {vhigh})
 
 .ic v(vref)=0.4 v(xdut.vdd_gated)=0

@@ -35,8 +35,6 @@ ven en 0 {{vdd}}
 vkick kick 0 {{vdd}}
 vleg_on leg_on 0 {{vdd}}
 vboost boost 0 0
-vtrack track 0 {{vdd}}
-vtrackb trackb 0 0
 
 * Bias block
 * Its levels are read at the end of a transient that starts with the block unpowered. Its supply
@@ -48,17 +46,22 @@ rbias_en bias_en_drive bias_en 1k
 xbias bias_vdd 0 bias_en bias_pbias bias_pcasc bias_ok sparo_bias
 xwire_pbias bias_pbias bias_vdd cap_cmim w=3.6u l=3.6u
 xwire_pcasc bias_pcasc bias_vdd cap_cmim w=3.6u l=3.6u
+xotabias bias_vdd 0 bias_en bias_obias bias_ocasc sparo_otabias
+xdecouple_obias bias_obias bias_vdd cap_cmim w=12.9u l=12.9u
+xdecouple_ocasc bias_ocasc bias_vdd cap_cmim w=12.9u l=12.9u
 
-* Shared bias of the kernel
-* Ideal sources carry the levels that the bias block settled to in the transient, so the bias
+* Shared and OTA bias of the kernel
+* Ideal sources carry the levels that the bias blocks settled to in the transient, so the bias
 * block's own noise is not counted. The values here are placeholders.
 vpbias pbias 0 {{vdd-0.42}}
 vpcasc pcasc 0 {{vdd-0.56}}
+vobias obias 0 {{vdd-0.42}}
+vocasc ocasc 0 {{vdd-0.6}}
 
 * Kernel with C1 and C2 on core A, C3 reset and the auto-zero switch open
 * kick and leg_on are high, so leg A runs on gates that follow the shared bias. The codes are at mid range.
 vhigh high 0 {{vdd}}
-xdut vdd 0 en kick leg_on boost track trackb pbias pcasc high 0 high 0 0
+xdut vdd 0 en kick leg_on boost obias ocasc pbias pcasc high 0 high 0 0
 + {selects}
 + core_a core_b x out vref sparo_kernel
 rvref vref 0 1g
@@ -86,6 +89,8 @@ let pcasc_before = -1
 let pbias_end = -1
 let pcasc_end = -1
 let ok_end = -1
+let obias_end = -1
+let ocasc_end = -1
 
 * Read the bias levels 2 us before the end and at the end
 meas tran pbias_before find v(bias_pbias) at=28u
@@ -93,11 +98,14 @@ meas tran pcasc_before find v(bias_pcasc) at=28u
 meas tran pbias_end find v(bias_pbias) at=30u
 meas tran pcasc_end find v(bias_pcasc) at=30u
 meas tran ok_end find v(bias_ok) at=30u
+meas tran obias_end find v(bias_obias) at=30u
+meas tran ocasc_end find v(bias_ocasc) at=30u
 
 * Check that the bias runs and has settled
 let ok_found = (pbias_before gt 0) and (pcasc_before gt 0) and (pbias_end gt 0) and (pcasc_end gt 0)
 let ok_running = (ok_end gt 0.5*vdd_level) and (pbias_end lt vdd_level - 0.1)
-if ok_found and ok_running
+let ok_ota = (obias_end gt 0) and (obias_end lt vdd_level - 0.1) and (ocasc_end gt 0)
+if ok_found and ok_running and ok_ota
   let pbias_step_uv = 1e6*abs(pbias_end - pbias_before)
   let pcasc_step_uv = 1e6*abs(pcasc_end - pcasc_before)
   print pbias_step_uv
@@ -118,6 +126,8 @@ print pcasc_mv
 * Move the kernel onto the measured levels and power the bias block down
 alter vpbias dc = pbias_end
 alter vpcasc dc = pcasc_end
+alter vobias dc = obias_end
+alter vocasc dc = ocasc_end
 alter vbias_en dc = 0
 alter vbias_supply dc = 0
 destroy all

@@ -1,6 +1,6 @@
 * Sparo OTA gain, headroom and hold-loop stability
 .include ../spice/sparo_ota.spice
-.include ../spice/sparo_bias.spice
+.include ../spice/sparo_otabias.spice
 
 * Supply and enables
 * The OTAs stay enabled throughout. Only the bias block's own supply and enable are switched.
@@ -10,26 +10,21 @@ vbias_supply bias_vdd 0 dc 0 pwl(0 0 0.1u 0 0.2u {vdd})
 vbias_en bias_en_drive 0 dc 0 pwl(0 0 1u 0 1.005u {vdrive})
 rbias_en bias_en_drive bias_en 1k
 
-* The held bias tracks the shared bias throughout
-rtrack vdd track 1k
-rtrackb trackb 0 1k
-
-* Bias block
+* OTA bias block
 * Its levels are read at the end of a transient, which starts from an operating point with the block
 * unpowered. That is a dead start for the bias and leaves the OTA fixtures at their DC levels. The
 * block's supply rises at 0.1 us and its enable at 1 us. Both are set back to 0 V for the operating
-* points that follow, because with the enable alone gmin and source stepping fail on the
-* leakage-held nodes of its off stacks.
-xbias bias_vdd 0 bias_en bias_pbias bias_pcasc bias_ok sparo_bias
-xwire_pbias bias_pbias bias_vdd cap_cmim w=3.6u l=3.6u
-xwire_pcasc bias_pcasc bias_vdd cap_cmim w=3.6u l=3.6u
+* points that follow. Its decoupling capacitors stand in for those of the OTA.
+xbias bias_vdd 0 bias_en bias_obias bias_ocasc sparo_otabias
+xdecouple_obias bias_obias bias_vdd cap_cmim w=12.9u l=12.9u
+xdecouple_ocasc bias_ocasc bias_vdd cap_cmim w=12.9u l=12.9u
 
-* Shared bias of the OTAs
-* Ideal sources carry the levels that the bias block settled to in the transient. Its start-up and
-* run detector give the block more than one DC solution, so an operating point that includes it can
-* land in a dead state or change state from one run to the next. The values here are placeholders.
-vpbias pbias 0 {vdd-0.42}
-vpcasc pcasc 0 {vdd-0.56}
+* Bias of the OTAs
+* Ideal sources carry the levels that the bias block settled to in the transient, so that every OTA
+* sees the same bias and no operating point depends on the start-up. The values here are
+* placeholders.
+vobias obias 0 {vdd-0.42}
+vocasc ocasc 0 {vdd-0.6}
 
 * Boost levels
 rboost_low boost_low 0 1k
@@ -38,12 +33,12 @@ rboost_high boost_drive boost_high 1k
 
 * Auto-zero level
 * Unity feedback as in the sample phase. The AC source in the loop gives out/x directly.
-xauto vdd 0 en boost_low track trackb pbias pcasc auto_x auto_out sparo_ota
+xauto vdd 0 en boost_low obias ocasc auto_x auto_out sparo_ota
 vauto auto_x auto_out dc 0 ac 1
 
 * Gain at a set output level
 * The servo moves x around VX until out sits at the target, and its AC source gives out/x.
-xlevel vdd 0 en boost_low track trackb pbias pcasc level_x level_out sparo_ota
+xlevel vdd 0 en boost_low obias ocasc level_x level_out sparo_ota
 vtarget target 0 0.4
 elevel level_servo auto_x level_out target 10
 vlevel level_x level_servo dc 0 ac 1
@@ -52,8 +47,8 @@ vlevel level_x level_servo dc 0 ac 1
 * The servo holds out near 0.40 V through an inductor that opens above a few hertz. A resistor
 * there would drop the input's gate leakage at fast_hot and pull out off target. The loop is broken
 * between the capacitor network (fb) and the input gate (x).
-.subckt hold_loop vdd en boost track trackb pbias pcasc vx_level target fb x
-xota vdd 0 en boost track trackb pbias pcasc x out sparo_ota
+.subckt hold_loop vdd en boost obias ocasc vx_level target fb x
+xota vdd 0 en boost obias ocasc x out sparo_ota
 eservo servo vx_level out target 10
 lservo servo x 1e10
 xc3 fb c3 cap_cmim w=14.80u l=14.80u $ C3 at mid code, 331 fF
@@ -72,12 +67,12 @@ xhold5 vref 0 cap_cmim w=57.682u l=57.682u
 
 * Tian probes
 * Each loop is excited alone, once by voltage and once by current, because every instance shares
-* pbias and pcasc and would otherwise feel the others.
+* obias and ocasc and would otherwise feel the others.
 vhold_target hold_target 0 0.4
-xnormal vdd en boost_low track trackb pbias pcasc auto_x hold_target normal_fb normal_x hold_loop
+xnormal vdd en boost_low obias ocasc auto_x hold_target normal_fb normal_x hold_loop
 vprobe_normal normal_fb normal_x dc 0 ac 0
 iprobe_normal 0 normal_x dc 0 ac 0
-xboost vdd en boost_high track trackb pbias pcasc auto_x hold_target boost_fb boost_x hold_loop
+xboost vdd en boost_high obias ocasc auto_x hold_target boost_fb boost_x hold_loop
 vprobe_boost boost_fb boost_x dc 0 ac 0
 iprobe_boost 0 boost_x dc 0 ac 0
 
@@ -87,7 +82,7 @@ iprobe_boost 0 boost_x dc 0 ac 0
 .control
 set num_threads=1
 save auto_x auto_out level_x level_out normal_x normal_fb boost_x boost_fb xnormal.out xboost.out vprobe_normal#branch vprobe_boost#branch
-save bias_pbias bias_pcasc bias_ok
+save bias_obias bias_ocasc
 
 * Keep the sweep state in the constants plot
 setplot const
@@ -99,8 +94,8 @@ let out_now = 0
 let gain_now = 0
 let index = 0
 let step_count = 31
-let pbias_level = -1
-let pcasc_level = -1
+let obias_level = -1
+let ocasc_level = -1
 
 * Start the bias block
 * The level servo is opened for the transient only. Its loop has no compensation and oscillates at
@@ -111,47 +106,45 @@ tran 10n 30u
 alter elevel gain = 10
 
 * Clear the readings first, since a failed measure keeps its old value
-let pbias_before = -1
-let pcasc_before = -1
-let pbias_end = -1
-let pcasc_end = -1
-let ok_end = -1
+let obias_before = -1
+let ocasc_before = -1
+let obias_end = -1
+let ocasc_end = -1
 
 * Read the bias levels 2 us before the end and at the end
-meas tran pbias_before find v(bias_pbias) at=28u
-meas tran pcasc_before find v(bias_pcasc) at=28u
-meas tran pbias_end find v(bias_pbias) at=30u
-meas tran pcasc_end find v(bias_pcasc) at=30u
-meas tran ok_end find v(bias_ok) at=30u
+meas tran obias_before find v(bias_obias) at=28u
+meas tran ocasc_before find v(bias_ocasc) at=28u
+meas tran obias_end find v(bias_obias) at=30u
+meas tran ocasc_end find v(bias_ocasc) at=30u
 
 * Check that the bias runs and has settled
-* bias_ok high and pbias well below vdd rule out the dead state, which is also settled.
-let ok_found = (pbias_before gt 0) and (pcasc_before gt 0) and (pbias_end gt 0) and (pcasc_end gt 0)
-let ok_running = (ok_end gt 0.5*vdd_level) and (pbias_end lt vdd_level - 0.1)
+* obias and ocasc well below vdd rule out the dead state, which is also settled.
+let ok_found = (obias_before gt 0) and (ocasc_before gt 0) and (obias_end gt 0) and (ocasc_end gt 0)
+let ok_running = (obias_end lt vdd_level - 0.1) and (ocasc_end lt vdd_level - 0.1)
 if ok_found and ok_running
-  let pbias_step_uv = 1e6*abs(pbias_end - pbias_before)
-  let pcasc_step_uv = 1e6*abs(pcasc_end - pcasc_before)
-  print pbias_step_uv
-  print pcasc_step_uv
+  let obias_step_uv = 1e6*abs(obias_end - obias_before)
+  let ocasc_step_uv = 1e6*abs(ocasc_end - ocasc_before)
+  print obias_step_uv
+  print ocasc_step_uv
 else
   echo ota: the bias block did not start and no figures
   quit 1
 end
-if (pbias_step_uv gt 1000) or (pcasc_step_uv gt 1000)
+if (obias_step_uv gt 1000) or (ocasc_step_uv gt 1000)
   echo ota: the bias levels moved by more than 1 mV over the last 2 us and no figures
   quit 1
 end
-let pbias_mv = 1000*pbias_end
-let pcasc_mv = 1000*pcasc_end
-print pbias_mv
-print pcasc_mv
-let const.pbias_level = pbias_end
-let const.pcasc_level = pcasc_end
+let obias_mv = 1000*obias_end
+let ocasc_mv = 1000*ocasc_end
+print obias_mv
+print ocasc_mv
+let const.obias_level = obias_end
+let const.ocasc_level = ocasc_end
 destroy all
 
 * Move the OTAs onto the measured levels and power the bias block down
-alter vpbias dc = const.pbias_level
-alter vpcasc dc = const.pcasc_level
+alter vobias dc = const.obias_level
+alter vocasc dc = const.ocasc_level
 alter vbias_en dc = 0
 alter vbias_supply dc = 0
 
@@ -164,6 +157,12 @@ if ok_vx and ok_hold
   let const.vx = v(auto_x)
   let vx_mv = 1000*v(auto_x)
   print vx_mv
+
+  * Compare the input's gm with its value at tt and 27 C, 25.6 uS
+  let gm_us = 1e6*@n.xauto.xin.nsg13_lv_nmos[gm]
+  let gm_ratio = gm_us/25.6
+  print gm_us
+  print gm_ratio
 else
   echo ota: operating point out of range and no figures
   quit 1

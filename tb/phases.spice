@@ -6,16 +6,15 @@ vsupply vdd 0 {vdd}
 
 * Frame signals from the host rail
 * The run opens in cycle 14, so cycle 15 at 1 us comes out of a real hold phase. Frame boundaries
-* fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us. kick stays low, as after wake-up.
+* fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us.
 vsample sample_drive 0 pulse(0 {vdrive} 2u 5n 5n 1.995u 16u)
 vhold hold_drive 0 pulse({vdrive} 0 1u 5n 5n 3.995u 16u)
 vcore_on core_on_drive 0 pulse(0 {vdrive} 1u 5n 5n 2.995u 16u)
 rsample sample_drive sample 1k
 rhold hold_drive hold 1k
 rcore_on core_on_drive core_on 1k
-rkick kick 0 1k
 
-xdut vdd 0 sample hold core_on kick p1 p1b p1e p1eb p2 p2b ph phb leg_on track trackb sparo_phases
+xdut vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
 
 * Switch gates of the capacitor network and the core
 vlevel level 0 0.35
@@ -29,10 +28,6 @@ xload_p1e level p1e level 0 sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.
 xload_p1eb level p1eb level 0 sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xload_ph level ph level 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload_leg_on level leg_on level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xload_track_1 level track level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xload_track_2 level track level 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xload_trackb_1 level trackb level vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xload_trackb_2 level trackb level vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Power-down clamps on the switch gates, held open
 xclamp_p1 p1 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -47,7 +42,7 @@ xclamp_leg_on leg_on 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.
 
 .control
 set num_threads=1
-save v(p1) v(p1e) v(p1eb) v(p2) v(ph) v(leg_on) v(track) i(vsupply)
+save v(p1) v(p1e) v(p1eb) v(p2) v(ph) v(leg_on) i(vsupply)
 tran 0.5n 20.5u
 
 * Preset every edge time so that a failed measurement is caught
@@ -72,7 +67,6 @@ let p1eb_rise2 = -1
 let p1eb_fall1 = -1
 let p1eb_fall2 = -1
 let leg_rise = -1
-let track_rise = -1
 let idd_mean = 1
 
 * Find the edges of cycle 2
@@ -101,7 +95,6 @@ meas tran p1eb_fall2 when v(p1eb)=$&vhalf fall=2
 
 * Find leg A's turn-on and the OTA's refresh in cycle 15 of frame 0
 meas tran leg_rise when v(leg_on)=$&vhalf rise=1 td=16.5u
-meas tran track_rise when v(track)=$&vhalf rise=1 td=16.5u
 
 * Average the supply current over frame 0
 meas tran idd_mean avg i(vsupply) from=2u to=18u
@@ -166,9 +159,6 @@ end
 if leg_rise < 17u or leg_rise > 17.5u
   let missing = missing + 1
 end
-if track_rise < leg_rise or track_rise > 17.9u
-  let missing = missing + 1
-end
 echo "measurements missing or out of place: $&missing"
 
 * Report the gaps, worst of the two frames
@@ -194,14 +184,12 @@ if missing = 0
   let skew[2] = abs(p1eb_fall1 - p1e_rise1)
   let skew[3] = abs(p1eb_fall2 - p1e_rise2)
   let skew_p1eb_ns = 1e9*vecmax(skew)
-  let gap_leg_track_ns = 1e9*(track_rise - leg_rise)
   let idd_phases_na = -1e9*idd_mean
   print gap_p1e_p1_ns
   print gap_p1_p2_ns
   print gap_ph_p2_ns
   print gap_p2_p1_ns
   print gap_leg_p1_ns
-  print gap_leg_track_ns
   print skew_p1eb_ns
   print idd_phases_na
 else

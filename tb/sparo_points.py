@@ -15,11 +15,11 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# Each point reads the hold ends of frames 0 to 11 and gives a figure only when the last two lie
-# within SETTLE_LIMIT_UV of each other. At 70 C on slow devices the OTA's held cascode bias still
-# converges by about half a frame's error each frame, so nine hold ends left too little margin.
-HOLD_ENDS = 12
-STOP_TIME = "216u"
+# Each point reads the hold ends of frames 0 to 7 and gives a figure only when the last two lie
+# within SETTLE_LIMIT_UV of each other. The run stops past the eighth hold end even at the latest
+# start of frame 0, about 15 us after enable.
+HOLD_ENDS = 8
+STOP_TIME = "160u"
 SETTLE_LIMIT_UV = 10.0
 
 POINT_DECK = """Sparo whole-circuit point

@@ -34,12 +34,12 @@ and the sequencer runs inside ngspice through d_cosim and Icarus.
    +------------+ pbias  +------------+ A,B  v                 v
    | sparo_bias |------->| sparo_core |---->+-------------------+      +----------+
    | (bias_ok)  | pcasc  | leg A, B   |     | sparo_scnet       |----->| 30 pF    |--> vref
-   +-----+------+        +------------+     | C1 C2 C3, switches|      | hold     |
-         |                                  +----+---------^----+      +----------+
-         |              +------------+        X  |         | out
-         +------------->| sparo_ota  |<----------+         |
-                        | (boost)    |---------------------+
-                        +------------+
+   +------------+        +------------+     | C1 C2 C3, switches|      | hold     |
+                                            +----+---------^----+      +----------+
+   +---------------+ obias +------------+     X  |         | out
+   | sparo_otabias |------>| sparo_ota  |<-------+         |
+   | (gm by rppd)  | ocasc | (boost)    |------------------+
+   +---------------+       +------------+
 ```
 
 ## Pins
@@ -70,18 +70,22 @@ clock edge, and the phase generator turns them into non-overlapping phases.
 | 0 and 1 | on | 1 | 0 | 0 | sample: C1 and C2 on node A, X auto-zeroed, C3 reset |
 | 2 | off | 0 | 1 | 0 | transfer: the OTA settles on C3 |
 | 3 to 14 | off | 0 | 1 | 1 | hold: the OTA drives the hold capacitor, Vref is read where ph falls |
-| 15 | on | 0 | 1 | 0 | node A settles, the OTA's bias is refreshed, the ADC may connect |
+| 15 | on | 0 | 1 | 0 | node A settles, the ADC may connect |
 
-The OTA's load and cascode gates, and leg A's gates while leg A is on, are held on capacitors, so
-that the switching of leg A cannot move the level of X between the auto-zero and the hold end.
+Leg A's gates are held on capacitors while leg A is on, so that its switching cannot move the
+shared bias under it. The OTA takes its bias from a block of its own, which nothing else loads, so
+the switching of leg A cannot move the OTA's current, and with it the level of X, between the
+auto-zero and the hold end. That block is a weak-inversion beta multiplier whose rppd resistor
+sets the OTA's gm, so the hold loop keeps its speed over process, supply and temperature.
 
 ## Start-up
 
 The bias block starts itself whenever its loop is dead, on any supply ramp, and raises bias_ok
 once its loop carries about half of its unit current. The sequencer's reset is released only when
 en, the logic rail's good signal and bias_ok are all high, so ready cannot rise before the bias
-runs. kick is held high while the sequencer is in reset, so the held gates of leg A and of the OTA
-follow the shared bias as it starts. It is low for the two or three cycles of the reset
+runs. kick is held high while the sequencer is in reset, so the held gates of leg A follow the
+shared bias as it starts. The OTA's bias starts itself in the same way, within about 2.5 us of
+enable at tt, before the bias block raises bias_ok. It is low for the two or three cycles of the reset
 synchroniser after the release, and high again through cycles 0 to 3 of frame 0. bias_ok has
 settled before the release, so the gates are frozen at the settled bias in that gap.
 
@@ -91,10 +95,11 @@ sparo_core, sparo_scnet and sparo_ota sit in one subcircuit, sparo_kernel, which
 layout/sparo_kernel.py draws from the kit's PCells into build/layout/sparo_kernel.gds. The twelve
 core units stand in one common-centroid row with dummies at both ends, and C1, C2 and C3 form one
 25 by 25 common-centroid array of unit cells. signoff/sparo_kernel.toml judges its DRC, LVS and
-extraction (capacitance only). The whole-circuit testbenches of signoff/sparo.toml still simulate
-its schematic, because on the extracted netlist the drift points at 70 C on slow and typical
-devices do not settle (see signoff/pending). layout/check_rules.py measures the kit's rules LU.b and the wide-line
-spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
+extraction (capacitance only), and every whole-circuit testbench of signoff/sparo.toml simulates
+its extracted netlist. The OTA's bias nets obias and ocasc have an empty routing track and trunk
+column on each side, because the extracted coupling from boost and out onto them moved the OTA's
+current between the auto-zero and the hold end. layout/check_rules.py measures the kit's rules LU.b
+and the wide-line spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
 
 ![Drawn kernel](doc/layout.png)
 
