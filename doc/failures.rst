@@ -428,3 +428,20 @@ own, joined to obias by a transmission gate while boost is high and pulled weakl
 is low. The same run then read 40.5 us of wake-up, a ready error of 0.012 % and a settling step
 of 0.1 uV (run main_tt). At slow_cold and fast_hot it read 43.5 and 46.5 us, with steps of 0.8 and
 1.7 uV, where the held bias had left 3.4 and 9.8 uV in the CI run of 368287e.
+
+Coupling onto the OTA's bias in the drawn kernel
+------------------------------------------------
+
+On the extracted kernel the first whole-circuit runs missed wake-up at every corner (72.5, 75.5
+and 78.5 us at tt, slow_cold and fast_hot, signoff run in the work tree on the layout of that
+time). Frame 1 ended 4.6 mV below the settled 404.9 mV at slow_cold, and frame 2 ended 4.1 mV low
+at tt. The extraction coupled boost to obias by 9.2 fF and out to ocasc by 14.3 fF, because the
+router gave the nets neighbouring tracks and trunks, and the boost cascodes' gate sat behind an
+NMOS pass device with about 0.6 V of gate drive at slow_cold, so it barely held ocasc. Runs of the
+slow_cold deck to 75 us on copies of the extracted netlist split the cause. Frame 1 and frame 2
+read 400.3 and 399.8 mV as extracted, 402.8 and 405.0 mV without the boost to obias capacitor,
+and 405.5 and 405.1 mV without any coupling onto the OTA's bias and boost nodes. Empty tracks and
+columns beside obias and ocasc brought those couplings down to 2.4 and 6.6 fF (402.7 and
+403.7 mV). With the boost cascodes' gates on ocasc for good, so that only the sources' gate
+switches, frame 1 read 405.7, 400.1 and 383.9 mV at slow_cold, tt and fast_hot, inside the 0.5 %
+band of each corner's settled value.

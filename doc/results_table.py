@@ -9,6 +9,10 @@ import tomllib
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
+# Benches that simulate the drawn kernel from its extracted netlist, beside the schematics of the
+# other blocks, which signoff's values.csv names "schematic" as a whole
+KERNEL_BENCHES = {"main", "wake", "powerup", "line", "pd", "active", "drift", "trim", "noise"}
+
 
 def rows_of(config):
     """Return the spec rows of a configuration and of the files it includes, in order."""
@@ -78,6 +82,8 @@ def main():
             cells.append(figure_text(worst) + (f" (worst of {len(values)})" if len(values) > 1 else ""))
         if name in pending and name not in sources:
             source = "not built yet"
+        elif row["figure"].split(".")[0] in KERNEL_BENCHES and sources.get(name) == {"schematic"}:
+            source = "extracted kernel, other blocks schematic"
         else:
             source = ", ".join(sorted(sources.get(name, {"no figure"})))
         print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")

@@ -28,12 +28,12 @@ xdegen4 degen3 degen4 vss rppd w=0.5u l=280u $ segment
 xdegen5 degen4 degen5 vss rppd w=0.5u l=280u $ segment
 xdegen6 degen5 degen6 vss rppd w=0.5u l=280u $ segment
 xdegen7 degen6 degen7 vss rppd w=0.5u l=280u $ segment
-xdegen8 degen7 vss vss rppd w=0.5u l=280u $ segment
+xdegen8 degen7 foot vss rppd w=0.5u l=280u $ segment
 
 * Cascode gate for the OTA's PMOS loads
 xcasc_diode1 casc_mid ocasc vdd vdd sg13_lv_pmos w=0.15u l=7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 14 um diode at 31 nA, as for pcasc
 xcasc_diode2 ocasc ocasc casc_mid vdd sg13_lv_pmos w=0.15u l=7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ second half
-xcasc_sink ocasc ngate vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, 31 nA
+xcasc_sink ocasc ngate foot vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half a unit, 31 nA
 
 * Start-up
 * start sits high while the loop is dead and pulls obias down, so that the PMOS mirror feeds the
@@ -51,10 +51,13 @@ xstart_down start ngate vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68
 xstart_pull obias start vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ a few uA when dead, long against leakage while start idles near 0
 
 * Power-down
+* The long LV devices leak about 4 nA each at VGS = 0 on fast devices at 70 C, so the footer cuts
+* the wide side and the cascode sink from vss.
 xinv_p en_b en vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
 xinv_n en_b en vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
 xoff_obias obias en vdd vdd sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
 xoff_ocasc ocasc en vdd vdd sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
 xoff_ngate ngate en_b vss vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
+xfoot foot en vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 3 kohm, 0.3 % of the degeneration
 xoff_start start en_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum HV
 .ends sparo_otabias
