@@ -445,3 +445,26 @@ columns beside obias and ocasc brought those couplings down to 2.4 and 6.6 fF (4
 403.7 mV). With the boost cascodes' gates on ocasc for good, so that only the sources' gate
 switches, frame 1 read 405.7, 400.1 and 383.9 mV at slow_cold, tt and fast_hot, inside the 0.5 %
 band of each corner's settled value.
+
+Power-down current of the OTA bias
+----------------------------------
+
+The first runs with the OTA's own bias read 43.7 and 42.6 nA of power-down current at fast_hot
+against the specification's 50 nA, where the held-bias design had read about 2 nA (tb/powerdown.spice
+on the extracted kernel). Two paths were found. boost comes from a driver on vdd_gated and
+floated in power-down, and it now feeds an LV inverter on vdd inside the OTA, so sparo_pins
+clamps it low with the other switch gates. The larger part came from the OTA bias itself, 37.4 nA
+at ff, 70 C and 1.32 V with en low in a testbench of the block alone: its eight long wide devices
+and the cascode sink sat at VGS = 0 with vdd across them, and a long LV device leaks about 4 nA
+there. An HV footer now cuts them from vss while en is low, and the block alone then draws
+1.9 nA. It adds about 3 kohm to the 1.15 Mohm of degeneration.
+
+Drift point short of its settling limit
+---------------------------------------
+
+With the OTA's own bias every drift and trim point settled within eight hold ends in the
+signoff sim runs on the extracted kernel (largest steps 3.0, 7.1 and 6.6 uV at tt, slow_cold and
+fast_hot). The CI run of commit fc8a0c0, which adds the power-down footer of the OTA's bias, then
+read a step of 10.3 uV at slow_cold and 35 C against the limit of 10 uV, and the drift testbench
+gave no figure. The other points of that run stepped by 0.0 to 7.6 uV, in no order of temperature,
+so eight hold ends leave no margin. The point decks now read ten hold ends (192 us).

@@ -105,99 +105,76 @@ and the wide-line spacing on the drawn GDS. doc/layout.png is made by layout/plo
 
 ## Results
 
-Every figure in the first table comes from the schematic, from one run of
-`signoff run signoff/sparo.toml` inside `.ci/run` on a fresh clone of commit 368287e with an
-empty HOME. Its verdict was SIGNOFF OPEN, with 44 of 50 rows passed and the six rows of the
-model, the sequencer's bench and the flow open because they are not built yet. The run took
-4493 s of wall time on 8 cores, against a budget of 30 minutes that is not met (the drift and
-trim points take most of it). The five rows that repeated locked rows at tt have since been
-removed from signoff/sparo.toml, because the locked rows are now met at every corner. The table
-is made from that run's values.csv by doc/results_table.py. trim_range gives the worst of ten mismatch samples at tt. Rows below
-phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner. A
-row that misses its limit at any corner is listed in signoff/pending with its cause.
+Every figure in the first table comes from one run of `signoff run signoff/sparo.toml` inside
+`.ci/run` on a fresh clone of commit fc8a0c0 with an empty HOME. The whole-circuit testbenches
+simulate the drawn kernel from its extracted netlist and the other blocks from their schematics,
+and the block testbenches simulate schematics. Its verdict was SIGNOFF FAIL, because the drift
+testbench at slow_cold stopped on one point (35 C) whose last two hold ends differed by 10.3 uV
+against 10, so drift, drift_stretch and settle_drift have no figure from that run. The six rows of
+the model, the sequencer's bench and the flow are open because they are not built yet. The run
+took 4736 s of wall time on 8 cores, against a budget of 30 minutes that is not met. The table is
+made from that run's values.csv by doc/results_table.py. trim_range gives the worst of ten
+mismatch samples at tt. Rows below phase_gap_p2_p1 are this project's own, and a row judged at one
+corner only shows that corner. A row that misses its limit at any corner is listed in
+signoff/pending with its cause.
+
+The point decks of the drift and trim testbenches now read ten hold ends instead of eight. CI was
+not run again on that change.
 
 The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
-LVS and its row vx_margin on the extracted netlist: 216.4, 211.5 and 227.9 mV at tt, slow_cold
-and fast_hot in the same run). The whole-circuit testbenches still simulate its schematic, for the reason given
-under Extracted kernel below.
+LVS and its row vx_margin on the extracted netlist: 216.2, 210.4 and 229.0 mV at tt, slow_cold
+and fast_hot in the same run).
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| vref_typical | at least 392, at most 408 | mV | 400.5 |  |  | schematic |
-| vref_corners | at least 360, at most 440 | mV | 400.5 | 406.4 | 382.8 | schematic |
-| wakeup | at most 50 | us | 39.51 | 43.51 | 44.51 | schematic |
-| recovery | at most 1 | mV | 0.1634 | 0.1271 | 0.3896 | schematic |
-| active_current | at most 2.5 | uA | 1.928 |  |  | schematic |
-| powerdown_current | at most 50 | nA |  |  | 2.019 | schematic |
-| line_regulation | at most 1 | %/V | 0.5147 | 0.4255 | 0.3012 | schematic |
-| drift | at most 60 | ppm/C | 25.36 | 34.33 | 46.21 | schematic |
-| drift_stretch | at most 30 (stretch) | ppm/C | 25.36 | 34.33 | 46.21 | schematic |
-| trim_range | at least 0.5 | LSB | 2.155 (worst of 10) |  |  | schematic |
+| vref_typical | at least 392, at most 408 | mV | 399.4 |  |  | extracted kernel, other blocks schematic |
+| vref_corners | at least 360, at most 440 | mV | 399.4 | 405 | 383.4 | extracted kernel, other blocks schematic |
+| wakeup | at most 50 | us | 40.51 | 43.51 | 46.51 | extracted kernel, other blocks schematic |
+| recovery | at most 1 | mV | 0.1851 | 0.3562 | 0.0528 | extracted kernel, other blocks schematic |
+| active_current | at most 2.5 | uA | 2.132 |  |  | extracted kernel, other blocks schematic |
+| powerdown_current | at most 50 | nA |  |  | 7.333 | extracted kernel, other blocks schematic |
+| line_regulation | at most 1 | %/V | 0.2222 | 0.402 | 0.1141 | extracted kernel, other blocks schematic |
+| drift | at most 60 | ppm/C |  |  |  | no figure |
+| drift_stretch | at most 30 (stretch) | ppm/C |  |  |  | no figure |
+| trim_range | at least 0.5 | LSB | 1.746 (worst of 10) |  |  | extracted kernel, other blocks schematic |
 | model_agreement | at most 1.5 | mV |  |  |  | not built yet |
-| noise | at most 60 (stretch) | uVrms | 309.8 | 300 | 352.8 | schematic |
-| ota_phase_margin | at least 60 | deg | 90.1 | 90.96 | 89.71 | schematic |
-| ota_phase_margin_boost | at least 60 | deg | 89.85 | 93.05 | 86.47 | schematic |
-| bias_startup | at most 10 | us | 6.131 | 4.221 | 3.432 | schematic |
+| noise | at most 60 (stretch) | uVrms | 310 | 292.3 | 341.9 | extracted kernel, other blocks schematic |
+| ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 89.76 | schematic |
+| ota_phase_margin_boost | at least 60 | deg | 89.84 | 92.33 | 86.99 | schematic |
+| bias_startup | at most 10 | us | 4.635 | 3.174 | 4.574 | schematic |
 | sequencer_bench | at most 0 |  |  |  |  | not built yet |
 | sequencer_unknown | at most 0 |  |  |  |  | not built yet |
 | flow_violations | at most 0 |  |  |  |  | not built yet |
 | flow_setup_slack | at least 0 | ns |  |  |  | not built yet |
 | flow_hold_slack | at least 0 | ns |  |  |  | not built yet |
 | cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
-| ready_error | at most 0.5 | % | 0.02904 | 0.01745 | 0.02693 | schematic |
-| reset_order | at least 0 | ns | 6418 | 10283 | 10595 | schematic |
-| adc_capture | at most 0.25 | % | 0.01173 | 0.006683 | 0.01722 | schematic |
-| p1_settling_a | at most 20 | uV | 0.3 | 0.1 | 1.1 | schematic |
-| p1_settling_x | at most 20 | uV | 3.6 | 1.5 | 5.7 | schematic |
-| ota_gain_vx | at least 60 | dB | 75.63 | 79.91 | 63.04 | schematic |
-| ota_gain_vref | at least 60 | dB | 75.76 | 79.9 | 64.02 | schematic |
-| ota_headroom | at least 50 | mV | 155.2 | 169 | 99.9 | schematic |
+| ready_error | at most 0.5 | % | 0.1642 | 0.1987 | 0.08247 | extracted kernel, other blocks schematic |
+| reset_order | at least 0 | ns | 6537 | 9627 | 12727 | extracted kernel, other blocks schematic |
+| adc_capture | at most 0.25 | % | 0.02313 | 0.01659 | 0.02996 | extracted kernel, other blocks schematic |
+| p1_settling_a | at most 20 | uV | 0.4 | 0.2 | 0.8 | extracted kernel, other blocks schematic |
+| p1_settling_x | at most 20 | uV | 0.1 | 2.8 | 1.4 | extracted kernel, other blocks schematic |
+| ota_gain_vx | at least 60 | dB | 75.94 | 79.91 | 66.57 | schematic |
+| ota_gain_vref | at least 60 | dB | 76.09 | 79.88 | 67.43 | schematic |
+| ota_headroom | at least 50 | mV | 155.4 | 168.9 | 117.3 | schematic |
 | phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 13.87 | schematic |
-| phase_gap_p1_p2 | at least 0 | ns | 14.12 | 17.99 | 12.8 | schematic |
-| phase_gap_ph_p2 | at least 0 | ns | 1014 | 1017 | 1012 | schematic |
-| phase_gap_p2_p1 | at least 0 | ns | 14.21 | 18.15 | 12.86 | schematic |
-| phase_gap_leg_track | at least 30 | ns | 74.53 | 98.46 | 64.88 | schematic |
-| wakeup_early | at most 50 | us | 40.04 | 44.04 | 44.04 | schematic |
-| powerup_ready_error | at most 0.5 | % | 0.02372 | 0.01225 | 0.04014 | schematic |
-| bias_current_tt | at least 110, at most 140 | nA | 123.4 |  |  | schematic |
+| phase_gap_p1_p2 | at least 0 | ns | 14.06 | 17.92 | 12.74 | schematic |
+| phase_gap_ph_p2 | at least 0 | ns | 1013 | 1017 | 1012 | schematic |
+| phase_gap_p2_p1 | at least 0 | ns | 14.2 | 18.14 | 12.84 | schematic |
+| wakeup_early | at most 50 | us | 40.04 | 43.04 | 46.04 | extracted kernel, other blocks schematic |
+| powerup_ready_error | at most 0.5 | % | 0.1732 | 0.2088 | 0.08578 | extracted kernel, other blocks schematic |
+| ota_bias_startup | at most 10 | us | 2.493 | 3.435 | 2.045 | schematic |
+| ota_gm | at least 0.8, at most 1.25 |  | 0.9981 | 0.9245 | 1.178 | schematic |
+| bias_current_tt | at least 110, at most 140 | nA | 123.5 |  |  | schematic |
 | bias_current_slow | at least 92.6 | nA |  | 124.5 |  | schematic |
-| bias_current_fast | at most 246.8 | nA |  |  | 103.8 | schematic |
+| bias_current_fast | at most 246.8 | nA |  |  | 104 | schematic |
 | core_vgs_b | at least 148 | mV |  |  | 159.1 | schematic |
-| settle_main | at most 50 | uV | 10.3 | 3.4 | 9.8 | schematic |
-| settle_wake | at most 50 | uV | 8.4 | 16 | 9.8 | schematic |
-| settle_powerup | at most 100 | uV | 0.7 | 8.6 | 0.4 | schematic |
-| settle_line_low | at most 50 | uV | 12.5 | 0.3 | 16.3 | schematic |
-| settle_line_high | at most 50 | uV | 2 | 5.7 | 1.7 | schematic |
-| settle_drift | at most 10 | uV | 1.4 | 4.9 | 1.2 | schematic |
-| settle_trim | at most 10 | uV | 1.3 (worst of 10) |  |  | schematic |
-
-### Extracted kernel
-
-The whole-circuit testbenches were also run on the kernel's extracted netlist, one `signoff sim`
-for each testbench and corner on the tree of commit 2e36bd5, where signoff/sparo.toml listed the
-kernel with its layout. Every row below was met there, except the drift rows at tt and slow_cold.
-Those points at 70 C did not settle (last steps of 38.0 and 155.4 uV against 10), so the drift
-testbench gave no figure. That is why the table above still comes from the schematic.
-
-| Row | Unit | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| vref_corners | mV | 397.86 | 404.69 | 379.48 |
-| wakeup | us | 40.51 | 44.51 | 43.51 |
-| wakeup_early | us | 40.04 | 44.04 | 43.04 |
-| recovery | mV | 0.199 | 0.137 | 0.459 |
-| ready_error | % | 0.0838 | 0.134 | 0.0421 |
-| adc_capture | % | 0.0231 | 0.0166 | 0.0297 |
-| line_regulation | %/V | 0.110 | 0.278 | 0.123 |
-| powerup_ready_error | % | 0.0974 | 0.152 | 0.0466 |
-| powerdown_current | nA | 0.150 | 0.0449 | 1.849 |
-| active_current | uA | 1.946 |  |  |
-| drift | ppm/C | no figure | no figure | 27.92 |
-| noise (stretch) | uVrms | 310.9 | 301.3 | 353.3 |
-| settle_main | uV | 19.4 | 36.9 | 20.5 |
-| settle_wake | uV | 24.4 | 35.0 | 22.8 |
-| settle_line_low, settle_line_high | uV | 26.3, 29.2 | 39.6, 8.0 | 23.0, 42.1 |
-| settle_powerup | uV | 3.5 | 11.2 | 7.1 |
-| settle_drift | uV | no figure | no figure | 10.0 |
+| settle_main | at most 50 | uV | 3 | 3 | 0.9 | extracted kernel, other blocks schematic |
+| settle_wake | at most 50 | uV | 3.6 | 7.9 | 2.5 | extracted kernel, other blocks schematic |
+| settle_powerup | at most 100 | uV | 5.9 | 0.4 | 0.1 | extracted kernel, other blocks schematic |
+| settle_line_low | at most 50 | uV | 1.8 | 3.1 | 0.1 | extracted kernel, other blocks schematic |
+| settle_line_high | at most 50 | uV | 1.5 | 5.9 | 0.9 | extracted kernel, other blocks schematic |
+| settle_drift | at most 10 | uV |  |  |  | no figure |
+| settle_trim | at most 10 | uV | 3.1 (worst of 10) |  |  | extracted kernel, other blocks schematic |
 
 ## Crossing corners
 
@@ -210,51 +187,54 @@ signoff/sparo.toml, and signoff/crossings_kernel.toml adds them to signoff/sparo
 the kernel testbench. CI does not run either file.
 
 Every figure below comes from the schematic, from one run of `signoff sim` for each testbench and
-corner on commit 9f22392, for example `signoff sim signoff/crossings.toml bias --corner
-slow_cold_bcs --schematic` and `signoff sim signoff/crossings_kernel.toml kernel --corner
-fast_hot_low --schematic`. All 24 runs finished. The extracted kernel was not simulated at these
-corners.
+corner, for example `signoff sim signoff/crossings.toml bias --corner slow_cold_bcs --schematic`
+and `signoff sim signoff/crossings_kernel.toml kernel --corner fast_hot_low --schematic`. The
+runs were made on the tree of commit 06c5cfe, and those from the fast_hot_low corner on also on
+the power-down footer of the OTA's bias that commit 70ea040 adds. All 20 runs finished. The
+extracted kernel was not simulated at these corners. The row cosim_order was not run again,
+because the sequencer and its bench are unchanged. It read 0 at every crossing on commit 9f22392.
 
 | Bench.row | Limit | Unit | slow_cold_bcs | fast_hot_wcs | fast_hot_low | slow_cold_high |
 | --- | --- | --- | --- | --- | --- | --- |
-| bias.bias_startup | at most 10 | us | 4.077 met | 4.741 met | 4.872 met | 6.524 met |
-| bias.bias_current_tt | at least 110, at most 140 | nA | 124.5 met | 103.8 missed | 103.1 missed | 125.4 met |
-| bias.bias_current_slow | at least 92.6 | nA | 124.5 met | 103.8 met | 103.1 met | 125.4 met |
-| bias.bias_current_fast | at most 246.8 | nA | 124.5 met | 103.8 met | 103.1 met | 125.4 met |
-| bias.core_vgs_b | at least 148 | mV | 371.3 met | 159.1 met | 158.8 met | 371.6 met |
-| ota.ota_phase_margin | at least 60 | deg | 90.91 met | 89.81 met | 89.86 met | 90.09 met |
-| ota.ota_phase_margin_boost | at least 60 | deg | 92.82 met | 87.17 met | 87.02 met | 89.98 met |
-| ota.ota_gain_vx | at least 60 | dB | 79.91 met | 63.04 met | 62.93 met | 80.49 met |
-| ota.ota_gain_vref | at least 60 | dB | 79.9 met | 64.02 met | 63.84 met | 80.37 met |
-| ota.ota_headroom | at least 50 | mV | 169 met | 99.9 met | 99.62 met | 169.1 met |
-| phases.phase_gap_p1e_p1 | at least 0 | ns | 17.5 met | 14.37 met | 16.99 met | 13.62 met |
-| phases.phase_gap_p1_p2 | at least 0 | ns | 16.93 met | 13.44 met | 15.62 met | 13.22 met |
+| bias.bias_startup | at most 10 | us | 2.735 met | 2.697 met | 1.376 met | 5.25 met |
+| bias.ota_bias_startup | at most 10 | us | 2.666 met | 2.398 met | 2.085 met | 2.475 met |
+| bias.bias_current_tt | at least 110, at most 140 | nA | 124.5 met | 104 missed | 103.3 missed | 125.5 met |
+| bias.bias_current_slow | at least 92.6 | nA | 124.5 met | 104 met | 103.3 met | 125.5 met |
+| bias.bias_current_fast | at most 246.8 | nA | 124.5 met | 104 met | 103.3 met | 125.5 met |
+| bias.core_vgs_b | at least 148 | mV | 371.3 met | 159.1 met | 158.9 met | 371.6 met |
+| ota.ota_phase_margin | at least 60 | deg | 90.86 met | 89.84 met | 90 met | 90.06 met |
+| ota.ota_phase_margin_boost | at least 60 | deg | 92.65 met | 87.47 met | 87.77 met | 89.88 met |
+| ota.ota_gain_vx | at least 60 | dB | 79.9 met | 65.48 met | 66.19 met | 80.61 met |
+| ota.ota_gain_vref | at least 60 | dB | 79.88 met | 66.4 met | 67 met | 80.48 met |
+| ota.ota_headroom | at least 50 | mV | 169 met | 112.4 met | 115.8 met | 169.2 met |
+| ota.ota_gm | at least 0.8, at most 1.25 |  | 1.117 met | 0.988 met | 1.116 met | 0.9826 met |
+| phases.phase_gap_p1e_p1 | at least 0 | ns | 17.49 met | 14.37 met | 16.99 met | 13.62 met |
+| phases.phase_gap_p1_p2 | at least 0 | ns | 16.87 met | 13.39 met | 15.56 met | 13.17 met |
 | phases.phase_gap_ph_p2 | at least 0 | ns | 1016 met | 1013 met | 1015 met | 1012 met |
-| phases.phase_gap_p2_p1 | at least 0 | ns | 17.05 met | 13.51 met | 15.7 met | 13.34 met |
-| cosim.cosim_order | at most 0 |  | 0 met | 0 met | 0 met | 0 met |
-| powerup.powerup_ready_error | at most 0.5 | % | 0.02101 met | 0.03112 met | 0.02596 met | 0.007055 met |
-| powerup.settle_powerup | at most 100 | uV | 1.2 met | 2 met | 1 met | 2.5 met |
-| kernel.vx_margin | at least 50 | mV | 211.5 met | 227.9 met | 227.9 met | 211.5 met |
+| phases.phase_gap_p2_p1 | at least 0 | ns | 17.04 met | 13.51 met | 15.69 met | 13.33 met |
+| powerup.powerup_ready_error | at most 0.5 | % | 0.03126 met | 0.02383 met | 0.01199 met | 0.004049 met |
+| powerup.settle_powerup | at most 100 | uV | 0.4 met | 0.4 met | 0.6 met | 0.8 met |
+| kernel.vx_margin | at least 50 | mV | 211.2 met | 228.2 met | 228.7 met | 210.7 met |
 
 Note that `--corner` judges every row of a testbench at the named corner in place of its own
 corners, so bias_current_tt, which holds the typical current at tt, is judged here as well. It is
-missed at both fast crossings with 103.8 and 103.1 nA, close to the 103.8 nA of fast_hot itself,
+missed at both fast crossings with 104.0 and 103.3 nA, close to the 103.8 nA of fast_hot itself,
 where bias_current_fast applies. bias_current_slow and bias_current_fast are met at every
-crossing. cosim_order reads the same edges at every corner because tb/seq_cosim.spice holds only
-the sequencer and its bridges. No row covers it, but at slow_cold_high the bias testbench printed
-bias_ok rising 0.69 us before the unit current last entered its 10% band (bias_ok_delay_us =
--0.689), and 1.09 us before it on the supply ramp (ramp_ok_delay_us = -1.086).
+crossing. The OTA's gm stays within 0.98 to 1.12 of its typical value at the crossings. No row
+covers it, but at slow_cold_high bias_ok now rises 0.69 us after the unit current last enters its
+10 % band (bias_ok_delay_us), and 0.26 us after it on the supply ramp (ramp_ok_delay_us), where
+it rose before the band on commit 9f22392, when the OTA's held bias still loaded pbias.
 
 ### Slow devices at 70 C
 
 The corner slow_hot of signoff/crossings.toml is ss at 70 C and 1.08 V with the passives of
-slow_cold, where the bias current is lowest. tb/main.spice there on the schematic
-(`signoff sim signoff/crossings.toml main --corner slow_hot --schematic` on commit 2e36bd5) met
-every row but recovery, which read 1.50 mV against at most 1 mV. Vref settled at 407.10 mV with a
-step of 15.8 uV, and wake-up took 44.5 us. The same run on the extracted kernel gave no figure,
-because its last two hold ends before the first load differed by 410 uV. Both are listed in
-signoff/pending. tb/bias.spice there gave a unit current of 66.8 nA, 0.54 of typical, against the
-124.5 nA of slow_cold, so the bias loop's fall with temperature is the cause to mend.
+slow_cold, where the shared bias current is lowest (0.54 of typical). The hold loop's speed no
+longer follows it, because the OTA's gm comes from its own bias. tb/main.spice there on the
+schematic (`signoff sim signoff/crossings.toml main --corner slow_hot --schematic`, on the tree of
+commit 70ea040) met every row: recovery 0.263 mV against at most 1 mV, wake-up 43.5 us, Vref
+settled at 408.03 mV with a step of 2.4 uV. On commit 2e36bd5, with the OTA's held bias, recovery
+had read 1.50 mV there. The same corner was not run on the extracted kernel. vref_typical is
+printed as missed in that run only because `--corner` judges a tt row at slow_hot.
 
 ## Running
 
