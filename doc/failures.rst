@@ -467,4 +467,10 @@ signoff sim runs on the extracted kernel (largest steps 3.0, 7.1 and 6.6 uV at t
 fast_hot). The CI run of commit fc8a0c0, which adds the power-down footer of the OTA's bias, then
 read a step of 10.3 uV at slow_cold and 35 C against the limit of 10 uV, and the drift testbench
 gave no figure. The other points of that run stepped by 0.0 to 7.6 uV, in no order of temperature,
-so eight hold ends leave no margin. The point decks now read ten hold ends (192 us).
+so eight hold ends leave no margin. Ten hold ends (192 us) did not help: signoff sim of the drift
+testbench at tt then stopped on a step of 11.9 uV at 0 C. A copy of the slow_cold point at 35 C
+read Vref both where ph falls and 100 ns after it, at hold ends 4 to 8 (400.6139, 400.7059,
+400.7164, 400.7222 and 400.7325 mV where ph falls). Both readings moved alike, so the reading is
+not at fault, and Vref itself still creeps by 6 to 10 uV a frame there. The point decks read eight
+hold ends again, and drift and settle_drift stand in signoff/pending until the creeping node is
+found.

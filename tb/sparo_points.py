@@ -15,12 +15,11 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# Each point reads the hold ends of frames 0 to 9 and gives a figure only when the last two lie
-# within SETTLE_LIMIT_UV of each other. The run stops past the tenth hold end even at the latest
-# start of frame 0, about 15 us after enable. Eight hold ends left a drift point at slow_cold and
-# 35 C on a step of 10.3 uV.
-HOLD_ENDS = 10
-STOP_TIME = "192u"
+# Each point reads the hold ends of frames 0 to 7 and gives a figure only when the last two lie
+# within SETTLE_LIMIT_UV of each other. The run stops past the eighth hold end even at the latest
+# start of frame 0, about 15 us after enable.
+HOLD_ENDS = 8
+STOP_TIME = "160u"
 SETTLE_LIMIT_UV = 10.0
 
 POINT_DECK = """Sparo whole-circuit point

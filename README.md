@@ -118,8 +118,10 @@ mismatch samples at tt. Rows below phase_gap_p2_p1 are this project's own, and a
 corner only shows that corner. A row that misses its limit at any corner is listed in
 signoff/pending with its cause.
 
-The point decks of the drift and trim testbenches now read ten hold ends instead of eight. CI was
-not run again on that change.
+On the extracted kernel Vref still creeps by 6 to 10 uV a frame at slow_cold and 35 C, so drift
+and settle_drift stand in signoff/pending. signoff sim runs of the drift testbench on the same
+circuit before the OTA bias's power-down footer (commit 06c5cfe) read 56.9, 54.3 and 46.0 ppm/C at
+tt, slow_cold and fast_hot, with steps of at most 7.1 uV.
 
 The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
 LVS and its row vx_margin on the extracted netlist: 216.2, 210.4 and 229.0 mV at tt, slow_cold
