@@ -58,5 +58,38 @@ layout-plot: layout
 layout-rules: layout
 	$(PYTHON_EXE) layout/check_rules.py build/layout/sparo_kernel.gds --cell sparo_kernel
 
+.PHONY: seq-bench flow model
+
+# Check the sequencer against its reference model in Icarus
+seq-bench: rtl
+	python3 tb/seq_bench.py
+
+# Fit the model to block runs at the typical corner and set it against the whole circuit
+model: rtl layout
+	signoff sim signoff/sparo.toml model --corner tt
+
+# Place and route the sequencer through the stock flow, then time it and read its power
+flow:
+	python3 flow/run_flow.py
+
+.PHONY: records plots
+
+# Runs behind the datasheet's plots, one signoff sim for each bench and corner
+# signoff sim judges the model's tt row at every corner that it is given, so its exit status is
+# not used here. doc/plots.py fails on any figure that a run did not print.
+RECORD_CORNERS = tt slow_cold fast_hot
+
+records: rtl layout
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim signoff/sparo.toml model --corner $$corner --out build/records/model_$$corner; \
+		signoff sim signoff/sparo.toml noise --corner $$corner --out build/records/noise_$$corner; \
+	done; true
+	signoff sim signoff/sparo.toml main --corner tt --out build/records/main_tt; true
+	signoff sim signoff/sparo.toml active --corner tt --out build/records/active_tt; true
+
+# Draw the datasheet's plots from the runs of make records
+plots:
+	$(PYTHON) doc/plots.py build/records doc
+
 clean:
 	rm -rf build

@@ -474,3 +474,47 @@ read Vref both where ph falls and 100 ns after it, at hold ends 4 to 8 (400.6139
 not at fault, and Vref itself still creeps by 6 to 10 uV a frame there. The point decks read eight
 hold ends again, and drift and settle_drift stand in signoff/pending until the creeping node is
 found.
+
+Model hold end from the open hold
+---------------------------------
+
+The first model took Vref as the kernel's transferred voltage, read with the hold loop open at
+the end of cycle 14. At tt and 0 C that read 408.8 mV, where the whole-circuit point with the same
+codes settled at 397.8 mV. The hold closes while the OTA is still slewing (out at 350 mV at the end
+of cycle 2), and the hold loop settles where the step at each hold start and the climb during the
+hold cancel, not at the transferred voltage. The model now also runs the kernel with its hold loop
+closed at each temperature and carries the ratio of the two as its hold share.
+
+Kernel hold end set by its starting state
+-----------------------------------------
+
+The closed-loop kernel then settled at 405.3 mV at tt and 0 C, still 7.5 mV above the whole
+circuit. Both use the same extracted kernel, and every node of the kernel, the bias and the phase
+generator reads the same in both runs at the end of each sample to within a few microvolts. The
+difference is the start. The kernel deck started from the powered-down operating point, and the
+whole-circuit points start every node from zero. Started from zero, the kernel deck settled at
+397.91 mV against 397.89 mV for the whole circuit. From the powered-down start even the open-hold
+transfer ends 10.7 mV higher (408.8 against 398.2 mV), while X returns to its auto-zero level
+within 30 uV in both, so the charge on X changes during the hold in one run and not in the other.
+Tighter tolerances (reltol 1e-5) moved neither result, and a 10 ns step limit moved them by about
+1 mV. The node that remembers the start has not been found, and it may be the same one that lets
+Vref creep at slow_cold (see the entry above). The model's kernel decks start from zero, as the
+whole-circuit benches do, and the finding stays open for the hold-loop issue.
+
+Model core sweep
+----------------
+
+The model's first core run was a DC sweep of temperature. At slow_cold the self-biased loop found
+no operating point at 0 C (gmin and source stepping both failed). Each temperature now starts
+the bias from zero in a transient. At 20 us the legs still moved by 44 to 106 uV over 2 us at
+slow_cold, settling with a time constant of about 11 us, so they are read at 90 us, where they
+move by at most 1.1 uV over the last 5 us.
+
+Model gain from the kernel frames
+---------------------------------
+
+The model first took the OTA's gain from the move of X between the auto-zero and the end of the
+frame. At tt that gave -1010 at 0 C and 5207 at 35 C, because X moves by a few microvolts with the
+OTA's offset between the two instants, more than the 1 uV that a gain of 5000 leaves there. The
+gain now comes from the OTA testbench, run at each temperature, and the offset goes into the
+residual charge.

@@ -5,9 +5,10 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 
-import sparo_codes
-import sparo_points
+import sparo_model  # noqa: E402
+import sparo_points  # noqa: E402
 
 MID_CODES = sparo_points.MID_CODES
 TRIM_TEMPS = sparo_points.TRIM_TEMPS
@@ -22,13 +23,13 @@ def main():
     cold, hot = sparo_points.run_trim_points(settings, folder, "drift")
 
     # Compute this corner's codes
-    codes = sparo_codes.ideal_codes(cold, hot, MID_CODES)
+    codes = sparo_model.codes_from_points(cold, hot, MID_CODES)
     chosen = (codes["ptat"], codes["ctat"], codes["value"])
     print(f"codes {chosen}, real {codes['ptat_real']:.2f} {codes['ctat_real']:.2f} "
           f"{codes['value_real']:.2f}", flush=True)
 
     # Read Vref at five temperatures with those codes
-    presets = [sparo_codes.predicted_vref(point, MID_CODES, chosen) for point in (cold, hot)]
+    presets = [sparo_model.predicted_vref(point, MID_CODES, chosen) for point in (cold, hot)]
     points = []
     for temp in BOX_TEMPS:
         share = (temp - TRIM_TEMPS[0]) / (TRIM_TEMPS[1] - TRIM_TEMPS[0])
@@ -37,7 +38,7 @@ def main():
     readings = sparo_points.run_points(settings, folder, points)
     vrefs = [reading["vref"] for reading in readings]
 
-    tc_ppm = sparo_codes.box_tc_ppm(BOX_TEMPS, vrefs)
+    tc_ppm = sparo_model.box_tc_ppm(BOX_TEMPS, vrefs)
     print(f"ptat_code = {codes['ptat']}")
     print(f"ctat_code = {codes['ctat']}")
     print(f"value_code = {codes['value']}")

@@ -42,12 +42,29 @@ while k <= falls
   meas tran he find v(vref) when v(xdut.ph)=$&vhalf fall=$&k
   let hold_end[k] = he
   let hold_time[k] = ht
+  let he_uv = 1e6*he
+  let ht_ns = 1e9*ht
+  echo "hold_end $&k $&ht_ns $&he_uv"
   let k = k + 1
 end
 let t_enable = -1
 let t_ready = -1
 meas tran t_enable when v(en)=$&vdrive_half rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
+let enable_ns = 1e9*t_enable
+let ready_ns = 1e9*t_ready
+echo "wake $&enable_ns $&ready_ns"
+
+* Trace Vref every microsecond for the datasheet's plots
+* The trace stops 2 us short of the run's end, where a reading could fall past the last point.
+let trace_time = 1u
+while trace_time < tstop - 2u
+  meas tran trace_v find v(vref) at=$&trace_time
+  let trace_ns = 1e9*trace_time
+  let trace_uv = 1e6*trace_v
+  echo "trace $&trace_ns $&trace_uv"
+  let trace_time = trace_time + 1u
+end
 
 * Settled value
 * Frames 2 to 6 carry no load. The hold end of frame 6 is the settled value when it moved no
@@ -101,6 +118,9 @@ meas tran t_connect1 when v(adc_connect)=$&vdrive_half rise=1
 meas tran t_connect2 when v(adc_connect)=$&vdrive_half rise=2
 meas tran t_release1 when v(adc_connect)=$&vdrive_half fall=1
 meas tran t_release2 when v(adc_connect)=$&vdrive_half fall=2
+let connect1_ns = 1e9*t_connect1
+let connect2_ns = 1e9*t_connect2
+echo "adc_connect $&connect1_ns $&connect2_ns"
 let load1_frame = floor((t_connect1 - t_ready)/16e-6) + 2
 let load2_frame = floor((t_connect2 - t_ready)/16e-6) + 2
 print load1_frame load2_frame

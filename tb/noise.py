@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Sparo noise estimate."""
 
-import math
 import pathlib
 import re
 import shutil
@@ -9,19 +8,16 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 
-import sparo_codes
-import sparo_points
+import sparo_model  # noqa: E402
+import sparo_points  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 BAND = ("10", "100k")
 
 # Time from the end of the auto-zero to the hold end
 AUTO_ZERO_DELAY = "13e-6"
 
-# Capacitance at X besides the arrays, switches and wiring, in fF
-X_PARASITIC_FF = 200.0
-HOLD_FF = 30000.0
 
 # Bits of the PTAT, CTAT and value codes
 SELECT_WIDTHS = (3, 3, 6)
@@ -175,32 +171,6 @@ def selects(codes):
     return " ".join(levels) + "\n+ " + " ".join(inverted)
 
 
-def sampled_ktc_uv(temp_c, capacitance_ff):
-    """rms of kT/C noise on a capacitance, in uV."""
-    if capacitance_ff <= 0:
-        raise ValueError("capacitance must be positive")
-    return 1e6 * math.sqrt(BOLTZMANN * (temp_c + 273.15) / (capacitance_ff * 1e-15))
-
-
-def charge_ktc_uv(temp_c, capacitance_ff, feedback_ff):
-    """rms of the charge kT/C noise sampled on a node, transferred onto a feedback capacitance, in uV."""
-    if capacitance_ff <= 0 or feedback_ff <= 0:
-        raise ValueError("capacitances must be positive")
-    charge = math.sqrt(BOLTZMANN * (temp_c + 273.15) * capacitance_ff * 1e-15)
-    return 1e6 * charge / (feedback_ff * 1e-15)
-
-
-def total_uv(parts):
-    """Root-sum-square of independent contributions."""
-    values = list(parts.values())
-    if not values:
-        raise ValueError("no contributions")
-    for name, value in parts.items():
-        if not math.isfinite(value) or value < 0:
-            raise ValueError(f"contribution {name} is not a positive number: {value}")
-    return math.sqrt(sum(value * value for value in values))
-
-
 def run_deck(folder, name, text, figures):
     """Run one deck with a single thread and return its named figures."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -232,10 +202,6 @@ def main():
     band = {"start": BAND[0], "stop": BAND[1]}
     bias_figures = ("pbias_mv", "pcasc_mv")
 
-    # Capacitor values at mid codes
-    c1, c2, c3 = sparo_codes.capacitances(sparo_codes.PTAT_MID, sparo_codes.CTAT_MID, 32)
-    c_x = c1 + c2 + c3 + X_PARASITIC_FF
-
     # Sample phase: node A onto C1 and C2
     analysis = CORE_ANALYSIS.format(node="core_a", figure="core_a_noise", **band)
     core_a = run_deck(folder, "core_a", kernel_deck("core_a", "Sparo core A noise", analysis, common), ("core_a_noise", *bias_figures))
@@ -254,19 +220,16 @@ def main():
         if len(values) != 1:
             raise RuntimeError(f"the decks disagree on {name}: {sorted(values)}")
 
-    parts = {
-        "core_a": 1e6 * core_a["core_a_noise"] * (c1 + c2) / c3,
-        "core_b": 1e6 * core_b["core_b_noise"] * c1 / c3,
-        "ota": 1e6 * ota["ota_input"] * c_x / c3,
-        "ktc_x": charge_ktc_uv(temp, c_x, c3),
-        "ktc_hold": sampled_ktc_uv(temp, HOLD_FF),
-    }
+    # Refer each part to Vref at mid codes
+    codes = (sparo_model.PTAT_MID, sparo_model.CTAT_MID, 32)
+    parts = sparo_model.noise_parts(temp, codes, sparo_model.X_PARASITIC_FF, core_a["core_a_noise"], core_b["core_b_noise"],
+                                    ota["ota_input"])
     print(f"pbias_mv = {core_a['pbias_mv']:.2f}")
     print(f"pcasc_mv = {core_a['pcasc_mv']:.2f}")
     for name, value in parts.items():
         print(f"{name}_uv = {value:.2f}")
     print("runs = 3")
-    print(f"vn_uvrms = {total_uv(parts):.2f}")
+    print(f"vn_uvrms = {sparo_model.total_uv(parts):.2f}")
 
 
 if __name__ == "__main__":

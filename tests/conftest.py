@@ -5,3 +5,4 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))

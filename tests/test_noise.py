@@ -5,32 +5,33 @@ import math
 import pytest
 
 import noise
+import sparo_model
 
 
 def test_hold_ktc_known_answer():
     # kT/C of 30 pF at 27 C is 11.75 uV
-    assert noise.sampled_ktc_uv(27.0, 30000.0) == pytest.approx(11.75, abs=0.01)
+    assert sparo_model.sampled_ktc_uv(27.0, 30000.0) == pytest.approx(11.75, abs=0.01)
 
 
 def test_charge_ktc_known_answer():
     # The charge sampled on 1.45 pF, moved onto 331 fF, is 234 uV
-    assert noise.charge_ktc_uv(27.0, 1450.0, 331.0) == pytest.approx(234.2, abs=0.2)
+    assert sparo_model.charge_ktc_uv(27.0, 1450.0, 331.0) == pytest.approx(234.2, abs=0.2)
     # A larger feedback capacitance lowers it in proportion
-    assert noise.charge_ktc_uv(27.0, 1450.0, 662.0) == pytest.approx(117.1, abs=0.1)
+    assert sparo_model.charge_ktc_uv(27.0, 1450.0, 662.0) == pytest.approx(117.1, abs=0.1)
 
 
 def test_total_is_root_sum_square_in_any_order():
-    assert noise.total_uv({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
-    assert noise.total_uv({"b": 4.0, "a": 3.0}) == pytest.approx(5.0)
+    assert sparo_model.total_uv({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    assert sparo_model.total_uv({"b": 4.0, "a": 3.0}) == pytest.approx(5.0)
 
 
 def test_bad_contributions_fail():
     with pytest.raises(ValueError):
-        noise.total_uv({})
+        sparo_model.total_uv({})
     with pytest.raises(ValueError):
-        noise.total_uv({"a": math.nan})
+        sparo_model.total_uv({"a": math.nan})
     with pytest.raises(ValueError):
-        noise.sampled_ktc_uv(27.0, 0.0)
+        sparo_model.sampled_ktc_uv(27.0, 0.0)
 
 
 def test_selects_at_mid_codes():

@@ -1,0 +1,586 @@
+Sparo datasheet
+===============
+
+Sparo is a duty-cycled voltage reference of about 400 mV for a SAR ADC, on IHP SG13G2. An NMOS
+core is sampled at two current densities once in every 16-cycle frame of a 1 MHz clock, and three
+trimmed capacitor ratios set its temperature coefficient and its value:
+
+.. math::
+
+   V_{ref} = \frac{C_1}{C_3}(V_{GS,A} - V_{GS,B}) + \frac{C_2}{C_3} V_{GS,A}
+
+The result is held on a 30 pF hold capacitor that the ADC samples. It runs from 1.08 to 1.32 V over
+0 to 70 C, draws about 2.1 uA while it runs and a few nanoamperes in power-down, and wakes in
+about 40 to 47 us.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - en
+     - in
+     - high runs, low powers down
+   * - clk
+     - in
+     - 1 MHz
+   * - ptat_code[2:0]
+     - in
+     - C1, coarse temperature coefficient
+   * - ctat_code[2:0]
+     - in
+     - C2, fine temperature coefficient
+   * - value_code[5:0]
+     - in
+     - C3, value
+   * - vref
+     - out
+     - hold capacitor, high impedance in power-down
+   * - ready
+     - out
+     - high once Vref has settled after wake-up
+
+Block diagram
+-------------
+
+::
+
+   en, clk, codes --> sparo_pins --> sparo_seq (wake-up sequencer, RTL in d_cosim)
+                          |               | kick, boost, core_on, sample, hold
+                          |               v
+                          |          sparo_phases --> p1, p1e, p2, ph, leg_on
+                          v               |
+   sparo_bias --> sparo_core (legs A, B) --> sparo_scnet (C1, C2, C3, switches) --> 30 pF hold --> vref
+   sparo_otabias --> sparo_ota (auto-zeroed, cascoded) <--> X, out
+
+sparo_core, sparo_scnet and sparo_ota form the drawn kernel, sparo_kernel, whose extracted
+netlist every whole-circuit testbench simulates.
+
+Frame and ADC connection
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Leg A
+     - p1e, p1
+     - p2
+     - ph
+     - Action
+   * - 0 and 1
+     - on
+     - 1
+     - 0
+     - 0
+     - sample: C1 and C2 on node A, X auto-zeroed, C3 reset
+   * - 2
+     - off
+     - 0
+     - 1
+     - 0
+     - transfer: the OTA settles on C3
+   * - 3 to 14
+     - off
+     - 0
+     - 1
+     - 1
+     - hold: the OTA drives the hold capacitor, Vref is read where ph falls
+   * - 15
+     - on
+     - 0
+     - 1
+     - 0
+     - node A settles, the ADC may connect
+
+The ADC must connect to vref only while the hold loop is open: for 1 us in cycle 15, just after a
+hold end, in every second frame counted from the rising edge of ready. The 1 pF input then takes a
+fixed share (1/31) of the hold charge, and Vref is back within 1 mV at the hold end 31 us later.
+
+Power-down and wake-up
+----------------------
+
+With en low every block is off, vref is left high-impedance and the supply current is 7.3 nA at
+fast_hot. When en rises, the bias block starts itself on any supply ramp and raises bias_ok, and
+the sequencer leaves reset only when en, the logic rail's good signal and bias_ok are all high.
+It runs two boost frames, in which the OTA's current is raised, and then raises ready. Vref is
+within 0.5 % of its settled value 40.5 us after enable at tt (43.5 and 46.5 us at slow_cold and
+fast_hot). You should sample Vref only after ready is high.
+
+.. image:: wakeup.png
+
+.. image:: recovery.png
+
+The wake-up and recovery plots show Vref every microsecond and its hold ends, from the main
+testbench at tt on the extracted kernel (``make records``, signoff sim of tb/main.spice).
+
+Trim
+----
+
+The trim codes are computed by the model from two readings at 0 and 70 C taken with mid codes
+(4, 4, 32). Each reading gives VGS_A, VGS_B and Vref. The slope of VGS_A - VGS_B and of VGS_A
+set the coarse code of C1 with C2 at mid range, and then the fine code of C2 that cancels what
+remains. The part of Vref's slope that the charge balance leaves out (charge injection, the hold
+loop's share) is taken as the same for every code. C3 is then sized for 400 mV at mid temperature.
+model.codes_from_points does this, and tb/drift.py uses it before reading Vref at five
+temperatures with the new codes.
+
+The model fits each corner from block runs at that corner: the core pair over temperature, the
+OTA's DC gain, and the kernel's frames with the hold loop open and closed. It carries the capacitor
+ratios of the three codes, the residual charge left on X, the OTA's finite gain and the hold loop's
+share. At tt it sits within 1.35 mV of the transistors at five temperatures (row model_agreement,
+against 1.5 mV). The worst point is 17.5 C, where the whole circuit reads 400.43 mV, 1.35 mV above
+the model and about 1.4 mV above a smooth curve through its other four points. At the other four
+temperatures the model is within 0.36 mV.
+
+.. image:: vref_temperature.png
+
+The plot shows the model's Vref against temperature at each corner with that corner's codes, and
+the transistors' at tt (``make records``, signoff sim of the model bench).
+
+.. image:: vref_codes.png
+
+Vref against each code at 0, 35 and 70 C, with the other two codes at their tt values. These come
+from the model alone.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is an estimate from per-phase .noise runs of
+the core and the OTA plus the kT/C of the sampled nodes, each referred to Vref. The sampled kT/C
+at X dominates, and the total of about 310 uVrms misses the stretch limit of 60 uVrms.
+
+.. image:: noise.png
+
+Characteristics
+---------------
+
+Figures from the CI run of commit fc8a0c0 come from its values.csv (``.ci/run`` on a fresh clone
+with an empty HOME, whole-circuit testbenches on the extracted kernel). The rows of the model, the
+sequencer's bench and the flow come from signoff sim runs of this change. A blank cell is a corner
+at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - Run
+   * - vref_typical
+     - at least 392, at most 408
+     - mV
+     - 399.4
+     -
+     -
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - vref_corners
+     - at least 360, at most 440
+     - mV
+     - 399.4
+     - 405
+     - 383.4
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - wakeup
+     - at most 50
+     - us
+     - 40.51
+     - 43.51
+     - 46.51
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - recovery
+     - at most 1
+     - mV
+     - 0.1851
+     - 0.3562
+     - 0.0528
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - active_current
+     - at most 2.5
+     - uA
+     - 2.132
+     -
+     -
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - powerdown_current
+     - at most 50
+     - nA
+     -
+     -
+     - 7.333
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - line_regulation
+     - at most 1
+     - %/V
+     - 0.2222
+     - 0.402
+     - 0.1141
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - drift
+     - at most 60
+     - ppm/C
+     -
+     -
+     -
+     - no figure
+     - CI, commit fc8a0c0 (no figure)
+   * - drift_stretch
+     - at most 30 (stretch)
+     - ppm/C
+     -
+     -
+     -
+     - no figure
+     - CI, commit fc8a0c0 (no figure)
+   * - trim_range
+     - at least 0.5
+     - LSB
+     - 1.746 (worst of 10)
+     -
+     -
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - model_agreement
+     - at most 1.5
+     - mV
+     - 1.347
+     -
+     -
+     - model against extracted kernel, other blocks schematic
+     - signoff sim model, this change
+   * - noise
+     - at most 60 (stretch)
+     - uVrms
+     - 310
+     - 292.3
+     - 341.9
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - ota_phase_margin
+     - at least 60
+     - deg
+     - 90.1
+     - 90.74
+     - 89.76
+     - schematic
+     - CI, commit fc8a0c0
+   * - ota_phase_margin_boost
+     - at least 60
+     - deg
+     - 89.84
+     - 92.33
+     - 86.99
+     - schematic
+     - CI, commit fc8a0c0
+   * - bias_startup
+     - at most 10
+     - us
+     - 4.635
+     - 3.174
+     - 4.574
+     - schematic
+     - CI, commit fc8a0c0
+   * - sequencer_bench
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - Icarus, RTL
+     - signoff sim seq, this change
+   * - sequencer_unknown
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - Icarus, RTL
+     - signoff sim seq, this change
+   * - flow_violations
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - routed layout of the stock flow
+     - signoff sim flow, this change
+   * - flow_setup_slack
+     - at least 0
+     - ns
+     - 19.63
+     -
+     -
+     - routed layout, slow and fast Liberty
+     - signoff sim flow, this change
+   * - flow_hold_slack
+     - at least 0
+     - ns
+     - 0.1058
+     -
+     -
+     - routed layout, slow and fast Liberty
+     - signoff sim flow, this change
+   * - cosim_order
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - configured
+     - CI, commit fc8a0c0
+   * - ready_error
+     - at most 0.5
+     - %
+     - 0.1642
+     - 0.1987
+     - 0.08247
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - reset_order
+     - at least 0
+     - ns
+     - 6537
+     - 9627
+     - 12727
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - adc_capture
+     - at most 0.25
+     - %
+     - 0.02313
+     - 0.01659
+     - 0.02996
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - p1_settling_a
+     - at most 20
+     - uV
+     - 0.4
+     - 0.2
+     - 0.8
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - p1_settling_x
+     - at most 20
+     - uV
+     - 0.1
+     - 2.8
+     - 1.4
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - ota_gain_vx
+     - at least 60
+     - dB
+     - 75.94
+     - 79.91
+     - 66.57
+     - schematic
+     - CI, commit fc8a0c0
+   * - ota_gain_vref
+     - at least 60
+     - dB
+     - 76.09
+     - 79.88
+     - 67.43
+     - schematic
+     - CI, commit fc8a0c0
+   * - ota_headroom
+     - at least 50
+     - mV
+     - 155.4
+     - 168.9
+     - 117.3
+     - schematic
+     - CI, commit fc8a0c0
+   * - phase_gap_p1e_p1
+     - at least 0
+     - ns
+     - 14.98
+     - 18.15
+     - 13.87
+     - schematic
+     - CI, commit fc8a0c0
+   * - phase_gap_p1_p2
+     - at least 0
+     - ns
+     - 14.06
+     - 17.92
+     - 12.74
+     - schematic
+     - CI, commit fc8a0c0
+   * - phase_gap_ph_p2
+     - at least 0
+     - ns
+     - 1013
+     - 1017
+     - 1012
+     - schematic
+     - CI, commit fc8a0c0
+   * - phase_gap_p2_p1
+     - at least 0
+     - ns
+     - 14.2
+     - 18.14
+     - 12.84
+     - schematic
+     - CI, commit fc8a0c0
+   * - wakeup_early
+     - at most 50
+     - us
+     - 40.04
+     - 43.04
+     - 46.04
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - powerup_ready_error
+     - at most 0.5
+     - %
+     - 0.1732
+     - 0.2088
+     - 0.08578
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - ota_bias_startup
+     - at most 10
+     - us
+     - 2.493
+     - 3.435
+     - 2.045
+     - schematic
+     - CI, commit fc8a0c0
+   * - ota_gm
+     - at least 0.8, at most 1.25
+     -
+     - 0.9981
+     - 0.9245
+     - 1.178
+     - schematic
+     - CI, commit fc8a0c0
+   * - bias_current_tt
+     - at least 110, at most 140
+     - nA
+     - 123.5
+     -
+     -
+     - schematic
+     - CI, commit fc8a0c0
+   * - bias_current_slow
+     - at least 92.6
+     - nA
+     -
+     - 124.5
+     -
+     - schematic
+     - CI, commit fc8a0c0
+   * - bias_current_fast
+     - at most 246.8
+     - nA
+     -
+     -
+     - 104
+     - schematic
+     - CI, commit fc8a0c0
+   * - core_vgs_b
+     - at least 148
+     - mV
+     -
+     -
+     - 159.1
+     - schematic
+     - CI, commit fc8a0c0
+   * - settle_main
+     - at most 50
+     - uV
+     - 3
+     - 3
+     - 0.9
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - settle_wake
+     - at most 50
+     - uV
+     - 3.6
+     - 7.9
+     - 2.5
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - settle_powerup
+     - at most 100
+     - uV
+     - 5.9
+     - 0.4
+     - 0.1
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - settle_line_low
+     - at most 50
+     - uV
+     - 1.8
+     - 3.1
+     - 0.1
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - settle_line_high
+     - at most 50
+     - uV
+     - 1.5
+     - 5.9
+     - 0.9
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+   * - settle_drift
+     - at most 10
+     - uV
+     -
+     -
+     -
+     - no figure
+     - CI, commit fc8a0c0 (no figure)
+   * - settle_trim
+     - at most 10
+     - uV
+     - 3.1 (worst of 10)
+     -
+     -
+     - extracted kernel, other blocks schematic
+     - CI, commit fc8a0c0
+
+The flow's power report for the sequencer at tt and 1 MHz, with the typical Liberty and activity
+from 64 cycles of the routed netlist after ready in Icarus, is 0.84 uW (0.70 uA at 1.2 V). The
+clock tree takes 0.27 uW of it. The gate-level netlist without a clock tree, simulated as
+transistors in tb/active.py, draws 0.229 uA at tt beside 1.903 uA for the analog blocks (signoff
+sim of the active testbench, ``make records``). The Liberty figure is three times the transistor
+figure, and with it in place of the gate-level one the active current would read 2.60 uA, above
+the specification's 2.5 uA. The difference between the two views has not been traced.
+
+Unmet and not run
+-----------------
+
+- drift and settle_drift: the CI run of commit fc8a0c0 gave no figure, because the point at
+  slow_cold and 35 C stepped by 10.3 uV between its last two hold ends against 10 uV. Vref still
+  creeps there by 6 to 10 uV a frame on the extracted kernel.
+- noise (stretch): about 310 uVrms against 60 uVrms.
+- drift_stretch (stretch): no figure, see drift.
+- The CI run takes about 75 minutes against the plan's 30.
+- The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
+  cannot meet. Density and fill are left to the chip.
+- The 100-sample mismatch spread and the noise spectrum are not recorded yet.
+- The crossings of the corners were run once on the schematic (README, section Crossing corners).

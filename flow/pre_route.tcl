@@ -1,0 +1,5 @@
+# Sparo row fill
+
+# Fill the rows ahead of detailed routing
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -103,6 +103,46 @@ and the wide-line spacing on the drawn GDS. doc/layout.png is made by layout/plo
 
 ![Drawn kernel](doc/layout.png)
 
+## Model
+
+model/ holds a Python model of Sparo (model/sparo_model.py) and the command testbench that fits
+it (model/bench.py). At each corner the testbench runs, through the sign-off header and netlist,
+the core pair over temperature, the OTA testbench at 0, 35 and 70 C, and the drawn kernel's
+frames at the same temperatures with the hold loop open and closed. The model fits a VGS law to
+each core leg, carries the ratios of the three codes, the residual charge on X and the OTA's gain
+from those runs, and takes the hold loop's share from the closed-loop frames. It then computes the
+corner's trim codes from two of its own points at 0 and 70 C. At tt the testbench also reads the
+whole circuit at five temperatures with those codes and prints the worst difference as
+model.vref_error_mv. Every figure whose name starts with model_ comes from the model. In the
+signoff sim run of this change it read 1.347 mV at tt against 1.5 mV. The worst point is 17.5 C,
+where the whole circuit reads about 1.4 mV above a smooth curve through its other four points, and
+the model is within 0.36 mV at the other four. The kernel's frames start every node from zero, as
+the whole-circuit points do, because the hold end depends on the starting state (doc/failures.rst,
+Kernel hold end set by its starting state).
+tb/drift.py and tb/trim.py compute their codes with the same function, model.codes_from_points,
+from two whole-circuit points.
+
+`make records` runs the model testbench and the noise estimate at tt, slow_cold and fast_hot and
+the main testbench at tt, each through `signoff sim` into build/records/, and `make plots` draws
+the datasheet's plots from what those runs printed (doc/plots.py). doc/datasheet.rst is the
+datasheet.
+
+## Sequencer bench and flow
+
+tb/seq_bench.sv checks the sequencer in Icarus against a cycle-level model of the frame table on
+every clock cycle, for at least four frames after ready. It starts once from unknown state, and
+fails on any output that is X or Z after reset, releases reset at eight phases of the clock, and
+applies a reset in every cycle of frames 0 to 3 and one that comes back during a frame.
+tb/seq_bench.py compiles and runs it for signoff (bench seq). Run it with `make seq-bench`.
+
+flow/run_flow.py runs the kit's stock OpenROAD flow on the sequencer (flow/config.mk, with
+CORNERS of slow and fast, a 5 % derate in flow/sparo_seq.sdc), counts the routing and DRC
+violations, times the final netlist and parasitics in OpenSTA at the slow and fast corners one at a
+time, and reports the power at tt and 1 MHz from 64 cycles of the routed netlist in Icarus (bench
+flow). Run it with `make flow`. The DRC count uses the kit's KLayout deck without its density
+rules, because the sequencer's 95 um block alone cannot meet the fill densities (15 density and
+fill-coverage errors with them). Density and fill are left to the chip.
+
 ## Results
 
 Every figure in the first table comes from one run of `signoff run signoff/sparo.toml` inside
@@ -111,7 +151,9 @@ simulate the drawn kernel from its extracted netlist and the other blocks from t
 and the block testbenches simulate schematics. Its verdict was SIGNOFF FAIL, because the drift
 testbench at slow_cold stopped on one point (35 C) whose last two hold ends differed by 10.3 uV
 against 10, so drift, drift_stretch and settle_drift have no figure from that run. The six rows of
-the model, the sequencer's bench and the flow are open because they are not built yet. The run
+the model, the sequencer's bench and the flow were open because they were not built yet. They are
+now built, and their figures in the table come from `signoff sim` runs of this change (model at tt,
+seq, flow). The run
 took 4736 s of wall time on 8 cores, against a budget of 30 minutes that is not met. The table is
 made from that run's values.csv by doc/results_table.py. trim_range gives the worst of ten
 mismatch samples at tt. Rows below phase_gap_p2_p1 are this project's own, and a row judged at one
@@ -139,16 +181,16 @@ and fast_hot in the same run).
 | drift | at most 60 | ppm/C |  |  |  | no figure |
 | drift_stretch | at most 30 (stretch) | ppm/C |  |  |  | no figure |
 | trim_range | at least 0.5 | LSB | 1.746 (worst of 10) |  |  | extracted kernel, other blocks schematic |
-| model_agreement | at most 1.5 | mV |  |  |  | not built yet |
+| model_agreement | at most 1.5 | mV | 1.347 |  |  | model against the extracted kernel (signoff sim model, this change) |
 | noise | at most 60 (stretch) | uVrms | 310 | 292.3 | 341.9 | extracted kernel, other blocks schematic |
 | ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 89.76 | schematic |
 | ota_phase_margin_boost | at least 60 | deg | 89.84 | 92.33 | 86.99 | schematic |
 | bias_startup | at most 10 | us | 4.635 | 3.174 | 4.574 | schematic |
-| sequencer_bench | at most 0 |  |  |  |  | not built yet |
-| sequencer_unknown | at most 0 |  |  |  |  | not built yet |
-| flow_violations | at most 0 |  |  |  |  | not built yet |
-| flow_setup_slack | at least 0 | ns |  |  |  | not built yet |
-| flow_hold_slack | at least 0 | ns |  |  |  | not built yet |
+| sequencer_bench | at most 0 |  | 0 |  |  | Icarus, RTL (signoff sim seq, this change) |
+| sequencer_unknown | at most 0 |  | 0 |  |  | Icarus, RTL (signoff sim seq, this change) |
+| flow_violations | at most 0 |  | 0 |  |  | routed sequencer (signoff sim flow, this change) |
+| flow_setup_slack | at least 0 | ns | 19.63 |  |  | routed sequencer, worst of slow and fast (signoff sim flow, this change) |
+| flow_hold_slack | at least 0 | ns | 0.1058 |  |  | routed sequencer, worst of slow and fast (signoff sim flow, this change) |
 | cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
 | ready_error | at most 0.5 | % | 0.1642 | 0.1987 | 0.08247 | extracted kernel, other blocks schematic |
 | reset_order | at least 0 | ns | 6537 | 9627 | 12727 | extracted kernel, other blocks schematic |
@@ -238,10 +280,29 @@ settled at 408.03 mV with a step of 2.4 uV. On commit 2e36bd5, with the OTA's he
 had read 1.50 mV there. The same corner was not run on the extracted kernel. vref_typical is
 printed as missed in that run only because `--corner` judges a tt row at slow_hot.
 
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the tree,
+and its row must then fail at every corner where it is judged.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| p2_request_from_p1_set | the phase generator's p2 request reads the p1 request in place of p1 | phase_gap_p1_p2 |
+| bias_stack_of_three | the bias loop's LV stack has three devices in place of four | bias_current_tt |
+| seq_hold_from_cycle_four | the sequencer decodes hold from cycle 4 in place of cycle 3 | sequencer_bench |
+| array_top_via_missing (signoff/sparo_kernel.toml) | a via of the capacitor array's top plate is left out | lvs |
+
+bias_stack_of_three raises the unit current from 123 to 184 nA at tt (tb/bias.spice), and with it
+both core voltages that the model fits, so it moves the model's figures too. A signoff sim run of
+the model testbench at slow_cold on a copy of this change with the patch applied read a unit
+current at 27 C of 147.7 nA, against 98.9 nA without it, and trim codes 4, 3 and 34 in place of 5,
+4 and 36.
+
 ## Running
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus (ivlng), Icarus
-Verilog, Yosys, Python 3 with pytest, a Python with KLayout's module (`$PYTHON_EXE`), and
+Verilog, Yosys, OpenROAD with the kit's ORFS platform, Python 3 with pytest, numpy, scipy and
+matplotlib, a Python with KLayout's module (`$PYTHON_EXE`), and
 `signoff`, the sign-off command of this workplace, which judges every figure against the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending.
@@ -258,6 +319,14 @@ Run the tests of the project's own measurements:
 
     make test
 
+Run the sequencer's bench, its flow, and the model against the transistors at tt:
+
+    make seq-bench flow model
+
+Make the runs behind the datasheet's plots (about an hour on 8 cores) and draw them:
+
+    make records plots
+
 `.ci/run` builds the sequencer, checks the committed gate-level netlist against its generator,
 draws the kernel and measures the own rules on it, runs the tests, and then
 `signoff run signoff/sparo_kernel.toml` and `signoff run signoff/sparo.toml` over every corner.
@@ -271,7 +340,9 @@ draws the kernel and measures the own rules on it, runs the tests, and then
 | rtl/sparo_seq.sv | wake-up sequencer |
 | synth/ | synthesis script for the gate-level netlist |
 | layout/ | the kernel's drawing script, the own rule measurement and the layout picture's script |
-| tb/ | testbenches and the command benches for active current, drift, trim and noise |
+| tb/ | testbenches, the command benches for active current, drift, trim and noise, and the sequencer's bench |
+| model/ | the model, its block runs and its command bench |
+| flow/ | the sequencer's stock OpenROAD flow, its constraints and timing scripts |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
-| doc/ | design review, failure log, the layout picture and the script that makes the results table |
+| doc/ | datasheet and its plots, design review, failure log, the layout picture, and the scripts that make the plots and the results table |
