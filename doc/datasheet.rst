@@ -162,10 +162,11 @@ at X dominates, and the total of about 310 uVrms misses the stretch limit of 60 
 Characteristics
 ---------------
 
-Figures from the CI run of commit fc8a0c0 come from its values.csv (``.ci/run`` on a fresh clone
-with an empty HOME, whole-circuit testbenches on the extracted kernel). The rows of the model, the
-sequencer's bench and the flow come from signoff sim runs of this change. A blank cell is a corner
-at which the row is not judged.
+Every figure in the table comes from the values.csv of one CI run, ``.ci/run`` on a fresh clone
+of commit da74f07 with an empty HOME, made into the table by doc/results_table.py. The
+whole-circuit testbenches simulate the extracted kernel with the other blocks as schematics, and
+the block testbenches simulate schematics. A blank cell is a corner at which the row is not judged
+or, for drift and settle_drift, a row that gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +178,6 @@ at which the row is not judged.
      - slow_cold
      - fast_hot
      - Source
-     - Run
    * - vref_typical
      - at least 392, at most 408
      - mV
@@ -185,7 +185,6 @@ at which the row is not judged.
      -
      -
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - vref_corners
      - at least 360, at most 440
      - mV
@@ -193,7 +192,6 @@ at which the row is not judged.
      - 405
      - 383.4
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - wakeup
      - at most 50
      - us
@@ -201,7 +199,6 @@ at which the row is not judged.
      - 43.51
      - 46.51
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - recovery
      - at most 1
      - mV
@@ -209,7 +206,6 @@ at which the row is not judged.
      - 0.3562
      - 0.0528
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - active_current
      - at most 2.5
      - uA
@@ -217,7 +213,6 @@ at which the row is not judged.
      -
      -
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - powerdown_current
      - at most 50
      - nA
@@ -225,7 +220,6 @@ at which the row is not judged.
      -
      - 7.333
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - line_regulation
      - at most 1
      - %/V
@@ -233,15 +227,13 @@ at which the row is not judged.
      - 0.402
      - 0.1141
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - drift
      - at most 60
      - ppm/C
      -
      -
      -
-     - no figure
-     - CI, commit fc8a0c0 (no figure)
+     - no figure, see signoff/pending
    * - drift_stretch
      - at most 30 (stretch)
      - ppm/C
@@ -249,7 +241,6 @@ at which the row is not judged.
      -
      -
      - no figure
-     - CI, commit fc8a0c0 (no figure)
    * - trim_range
      - at least 0.5
      - LSB
@@ -257,15 +248,13 @@ at which the row is not judged.
      -
      -
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - model_agreement
      - at most 1.5
      - mV
      - 1.347
      -
      -
-     - model against extracted kernel, other blocks schematic
-     - signoff sim model, this change
+     - model against the extracted kernel, other blocks schematic
    * - noise
      - at most 60 (stretch)
      - uVrms
@@ -273,7 +262,6 @@ at which the row is not judged.
      - 292.3
      - 341.9
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - ota_phase_margin
      - at least 60
      - deg
@@ -281,7 +269,6 @@ at which the row is not judged.
      - 90.74
      - 89.76
      - schematic
-     - CI, commit fc8a0c0
    * - ota_phase_margin_boost
      - at least 60
      - deg
@@ -289,7 +276,6 @@ at which the row is not judged.
      - 92.33
      - 86.99
      - schematic
-     - CI, commit fc8a0c0
    * - bias_startup
      - at most 10
      - us
@@ -297,47 +283,41 @@ at which the row is not judged.
      - 3.174
      - 4.574
      - schematic
-     - CI, commit fc8a0c0
    * - sequencer_bench
      - at most 0
      -
      - 0
      -
      -
-     - Icarus, RTL
-     - signoff sim seq, this change
+     - RTL in Icarus
    * - sequencer_unknown
      - at most 0
      -
      - 0
      -
      -
-     - Icarus, RTL
-     - signoff sim seq, this change
+     - RTL in Icarus
    * - flow_violations
      - at most 0
      -
      - 0
      -
      -
-     - routed layout of the stock flow
-     - signoff sim flow, this change
+     - routed sequencer of the stock flow
    * - flow_setup_slack
      - at least 0
      - ns
      - 19.63
      -
      -
-     - routed layout, slow and fast Liberty
-     - signoff sim flow, this change
+     - routed sequencer of the stock flow
    * - flow_hold_slack
      - at least 0
      - ns
      - 0.1058
      -
      -
-     - routed layout, slow and fast Liberty
-     - signoff sim flow, this change
+     - routed sequencer of the stock flow
    * - cosim_order
      - at most 0
      -
@@ -345,7 +325,6 @@ at which the row is not judged.
      - 0
      - 0
      - configured
-     - CI, commit fc8a0c0
    * - ready_error
      - at most 0.5
      - %
@@ -353,7 +332,6 @@ at which the row is not judged.
      - 0.1987
      - 0.08247
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - reset_order
      - at least 0
      - ns
@@ -361,7 +339,6 @@ at which the row is not judged.
      - 9627
      - 12727
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - adc_capture
      - at most 0.25
      - %
@@ -369,7 +346,6 @@ at which the row is not judged.
      - 0.01659
      - 0.02996
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - p1_settling_a
      - at most 20
      - uV
@@ -377,7 +353,6 @@ at which the row is not judged.
      - 0.2
      - 0.8
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - p1_settling_x
      - at most 20
      - uV
@@ -385,7 +360,6 @@ at which the row is not judged.
      - 2.8
      - 1.4
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - ota_gain_vx
      - at least 60
      - dB
@@ -393,7 +367,6 @@ at which the row is not judged.
      - 79.91
      - 66.57
      - schematic
-     - CI, commit fc8a0c0
    * - ota_gain_vref
      - at least 60
      - dB
@@ -401,7 +374,6 @@ at which the row is not judged.
      - 79.88
      - 67.43
      - schematic
-     - CI, commit fc8a0c0
    * - ota_headroom
      - at least 50
      - mV
@@ -409,7 +381,6 @@ at which the row is not judged.
      - 168.9
      - 117.3
      - schematic
-     - CI, commit fc8a0c0
    * - phase_gap_p1e_p1
      - at least 0
      - ns
@@ -417,7 +388,6 @@ at which the row is not judged.
      - 18.15
      - 13.87
      - schematic
-     - CI, commit fc8a0c0
    * - phase_gap_p1_p2
      - at least 0
      - ns
@@ -425,7 +395,6 @@ at which the row is not judged.
      - 17.92
      - 12.74
      - schematic
-     - CI, commit fc8a0c0
    * - phase_gap_ph_p2
      - at least 0
      - ns
@@ -433,7 +402,6 @@ at which the row is not judged.
      - 1017
      - 1012
      - schematic
-     - CI, commit fc8a0c0
    * - phase_gap_p2_p1
      - at least 0
      - ns
@@ -441,7 +409,6 @@ at which the row is not judged.
      - 18.14
      - 12.84
      - schematic
-     - CI, commit fc8a0c0
    * - wakeup_early
      - at most 50
      - us
@@ -449,7 +416,6 @@ at which the row is not judged.
      - 43.04
      - 46.04
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - powerup_ready_error
      - at most 0.5
      - %
@@ -457,7 +423,6 @@ at which the row is not judged.
      - 0.2088
      - 0.08578
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - ota_bias_startup
      - at most 10
      - us
@@ -465,7 +430,6 @@ at which the row is not judged.
      - 3.435
      - 2.045
      - schematic
-     - CI, commit fc8a0c0
    * - ota_gm
      - at least 0.8, at most 1.25
      -
@@ -473,7 +437,6 @@ at which the row is not judged.
      - 0.9245
      - 1.178
      - schematic
-     - CI, commit fc8a0c0
    * - bias_current_tt
      - at least 110, at most 140
      - nA
@@ -481,7 +444,6 @@ at which the row is not judged.
      -
      -
      - schematic
-     - CI, commit fc8a0c0
    * - bias_current_slow
      - at least 92.6
      - nA
@@ -489,7 +451,6 @@ at which the row is not judged.
      - 124.5
      -
      - schematic
-     - CI, commit fc8a0c0
    * - bias_current_fast
      - at most 246.8
      - nA
@@ -497,7 +458,6 @@ at which the row is not judged.
      -
      - 104
      - schematic
-     - CI, commit fc8a0c0
    * - core_vgs_b
      - at least 148
      - mV
@@ -505,7 +465,6 @@ at which the row is not judged.
      -
      - 159.1
      - schematic
-     - CI, commit fc8a0c0
    * - settle_main
      - at most 50
      - uV
@@ -513,7 +472,6 @@ at which the row is not judged.
      - 3
      - 0.9
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - settle_wake
      - at most 50
      - uV
@@ -521,7 +479,6 @@ at which the row is not judged.
      - 7.9
      - 2.5
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - settle_powerup
      - at most 100
      - uV
@@ -529,7 +486,6 @@ at which the row is not judged.
      - 0.4
      - 0.1
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - settle_line_low
      - at most 50
      - uV
@@ -537,7 +493,6 @@ at which the row is not judged.
      - 3.1
      - 0.1
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - settle_line_high
      - at most 50
      - uV
@@ -545,15 +500,13 @@ at which the row is not judged.
      - 5.9
      - 0.9
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
    * - settle_drift
      - at most 10
      - uV
      -
      -
      -
-     - no figure
-     - CI, commit fc8a0c0 (no figure)
+     - no figure, see signoff/pending
    * - settle_trim
      - at most 10
      - uV
@@ -561,7 +514,6 @@ at which the row is not judged.
      -
      -
      - extracted kernel, other blocks schematic
-     - CI, commit fc8a0c0
 
 The flow's power report for the sequencer at tt and 1 MHz, with the typical Liberty and activity
 from 64 cycles of the routed netlist after ready in Icarus, is 0.84 uW (0.70 uA at 1.2 V). The
@@ -574,12 +526,13 @@ the specification's 2.5 uA. The difference between the two views has not been tr
 Unmet and not run
 -----------------
 
-- drift and settle_drift: the CI run of commit fc8a0c0 gave no figure, because the point at
+- drift and settle_drift: the CI run of commit da74f07 gave no figure, because the point at
   slow_cold and 35 C stepped by 10.3 uV between its last two hold ends against 10 uV. Vref still
-  creeps there by 6 to 10 uV a frame on the extracted kernel.
+  creeps there by 6 to 10 uV a frame on the extracted kernel. The testbench printed 56.7 and
+  46.2 ppm/C at tt and fast_hot in the same run.
 - noise (stretch): about 310 uVrms against 60 uVrms.
 - drift_stretch (stretch): no figure, see drift.
-- The CI run takes about 75 minutes against the plan's 30.
+- The CI run took 4502 s against the plan's 30 minutes.
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
   cannot meet. Density and fill are left to the chip.
 - The 100-sample mismatch spread and the noise spectrum are not recorded yet.

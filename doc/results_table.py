@@ -13,6 +13,10 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 # other blocks, which signoff's values.csv names "schematic" as a whole
 KERNEL_BENCHES = {"main", "wake", "powerup", "line", "pd", "active", "drift", "trim", "noise"}
 
+# Sources of the benches that simulate no netlist of their own, or the model
+OTHER_SOURCES = {"model": "model against the extracted kernel, other blocks schematic", "seq": "RTL in Icarus",
+                 "flow": "routed sequencer of the stock flow"}
+
 
 def rows_of(config):
     """Return the spec rows of a configuration and of the files it includes, in order."""
@@ -80,9 +84,12 @@ def main():
                 continue
             worst = min(values) if "min" in row else max(values)
             cells.append(figure_text(worst) + (f" (worst of {len(values)})" if len(values) > 1 else ""))
+        bench = row["figure"].split(".")[0]
         if name in pending and name not in sources:
-            source = "not built yet"
-        elif row["figure"].split(".")[0] in KERNEL_BENCHES and sources.get(name) == {"schematic"}:
+            source = "no figure, see signoff/pending"
+        elif bench in OTHER_SOURCES and name in sources:
+            source = OTHER_SOURCES[bench]
+        elif bench in KERNEL_BENCHES and sources.get(name) == {"schematic"}:
             source = "extracted kernel, other blocks schematic"
         else:
             source = ", ".join(sorted(sources.get(name, {"no figure"})))

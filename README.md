@@ -114,7 +114,7 @@ from those runs, and takes the hold loop's share from the closed-loop frames. It
 corner's trim codes from two of its own points at 0 and 70 C. At tt the testbench also reads the
 whole circuit at five temperatures with those codes and prints the worst difference as
 model.vref_error_mv. Every figure whose name starts with model_ comes from the model. In the
-signoff sim run of this change it read 1.347 mV at tt against 1.5 mV. The worst point is 17.5 C,
+CI run of commit da74f07 it read 1.347 mV at tt against 1.5 mV. The worst point is 17.5 C,
 where the whole circuit reads about 1.4 mV above a smooth curve through its other four points, and
 the model is within 0.36 mV at the other four. The kernel's frames start every node from zero, as
 the whole-circuit points do, because the hold end depends on the starting state (doc/failures.rst,
@@ -146,24 +146,26 @@ fill-coverage errors with them). Density and fill are left to the chip.
 ## Results
 
 Every figure in the first table comes from one run of `signoff run signoff/sparo.toml` inside
-`.ci/run` on a fresh clone of commit fc8a0c0 with an empty HOME. The whole-circuit testbenches
+`.ci/run` on a fresh clone of commit da74f07 with an empty HOME. The whole-circuit testbenches
 simulate the drawn kernel from its extracted netlist and the other blocks from their schematics,
-and the block testbenches simulate schematics. Its verdict was SIGNOFF FAIL, because the drift
-testbench at slow_cold stopped on one point (35 C) whose last two hold ends differed by 10.3 uV
-against 10, so drift, drift_stretch and settle_drift have no figure from that run. The six rows of
-the model, the sequencer's bench and the flow were open because they were not built yet. They are
-now built, and their figures in the table come from `signoff sim` runs of this change (model at tt,
-seq, flow). The run
-took 4736 s of wall time on 8 cores, against a budget of 30 minutes that is not met. The table is
-made from that run's values.csv by doc/results_table.py. trim_range gives the worst of ten
-mismatch samples at tt. Rows below phase_gap_p2_p1 are this project's own, and a row judged at one
-corner only shows that corner. A row that misses its limit at any corner is listed in
-signoff/pending with its cause.
+the block testbenches simulate schematics, and model_agreement sets the model against the whole
+circuit on the extracted kernel. Its verdict was SIGNOFF OPEN, with drift and settle_drift open:
+the drift testbench at slow_cold stopped on one point (35 C) whose last two hold ends differed by
+10.3 uV against 10, so drift, drift_stretch and settle_drift have no figure from that run. The run
+took 4502 s of wall time on 8 cores (4446 s for commit ca23a75 before the model, the sequencer's
+bench and the flow), against a budget of 30 minutes that is not met. All three planted faults of
+signoff/sparo.toml were caught. The table is made from that run's values.csv by
+doc/results_table.py. trim_range gives the worst of ten mismatch samples at tt. Rows below
+phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner. A
+row that misses its limit at any corner is listed in signoff/pending with its cause.
 
 On the extracted kernel Vref still creeps by 6 to 10 uV a frame at slow_cold and 35 C, so drift
-and settle_drift stand in signoff/pending. signoff sim runs of the drift testbench on the same
-circuit before the OTA bias's power-down footer (commit 06c5cfe) read 56.9, 54.3 and 46.0 ppm/C at
-tt, slow_cold and fast_hot, with steps of at most 7.1 uV.
+and settle_drift stand in signoff/pending. In the same CI run the drift testbench printed 56.7 and
+46.2 ppm/C at tt and fast_hot before it failed as a whole on the slow_cold point. Its codes at
+each corner were those that the model computed from its own block runs (2, 3, 24 at tt; 5, 4, 36
+at slow_cold; 2, 4, 21 at fast_hot). The model's Vref with the tt codes gives 24.8 ppm/C, and the
+difference comes from the whole circuit's point at 17.5 C, which sits about 1.4 mV above a smooth
+curve through the other four.
 
 The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
 LVS and its row vx_margin on the extracted netlist: 216.2, 210.4 and 229.0 mV at tt, slow_cold
@@ -178,19 +180,19 @@ and fast_hot in the same run).
 | active_current | at most 2.5 | uA | 2.132 |  |  | extracted kernel, other blocks schematic |
 | powerdown_current | at most 50 | nA |  |  | 7.333 | extracted kernel, other blocks schematic |
 | line_regulation | at most 1 | %/V | 0.2222 | 0.402 | 0.1141 | extracted kernel, other blocks schematic |
-| drift | at most 60 | ppm/C |  |  |  | no figure |
+| drift | at most 60 | ppm/C |  |  |  | no figure, see signoff/pending |
 | drift_stretch | at most 30 (stretch) | ppm/C |  |  |  | no figure |
 | trim_range | at least 0.5 | LSB | 1.746 (worst of 10) |  |  | extracted kernel, other blocks schematic |
-| model_agreement | at most 1.5 | mV | 1.347 |  |  | model against the extracted kernel (signoff sim model, this change) |
+| model_agreement | at most 1.5 | mV | 1.347 |  |  | model against the extracted kernel, other blocks schematic |
 | noise | at most 60 (stretch) | uVrms | 310 | 292.3 | 341.9 | extracted kernel, other blocks schematic |
 | ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 89.76 | schematic |
 | ota_phase_margin_boost | at least 60 | deg | 89.84 | 92.33 | 86.99 | schematic |
 | bias_startup | at most 10 | us | 4.635 | 3.174 | 4.574 | schematic |
-| sequencer_bench | at most 0 |  | 0 |  |  | Icarus, RTL (signoff sim seq, this change) |
-| sequencer_unknown | at most 0 |  | 0 |  |  | Icarus, RTL (signoff sim seq, this change) |
-| flow_violations | at most 0 |  | 0 |  |  | routed sequencer (signoff sim flow, this change) |
-| flow_setup_slack | at least 0 | ns | 19.63 |  |  | routed sequencer, worst of slow and fast (signoff sim flow, this change) |
-| flow_hold_slack | at least 0 | ns | 0.1058 |  |  | routed sequencer, worst of slow and fast (signoff sim flow, this change) |
+| sequencer_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
+| sequencer_unknown | at most 0 |  | 0 |  |  | RTL in Icarus |
+| flow_violations | at most 0 |  | 0 |  |  | routed sequencer of the stock flow |
+| flow_setup_slack | at least 0 | ns | 19.63 |  |  | routed sequencer of the stock flow |
+| flow_hold_slack | at least 0 | ns | 0.1058 |  |  | routed sequencer of the stock flow |
 | cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
 | ready_error | at most 0.5 | % | 0.1642 | 0.1987 | 0.08247 | extracted kernel, other blocks schematic |
 | reset_order | at least 0 | ns | 6537 | 9627 | 12727 | extracted kernel, other blocks schematic |
@@ -217,7 +219,7 @@ and fast_hot in the same run).
 | settle_powerup | at most 100 | uV | 5.9 | 0.4 | 0.1 | extracted kernel, other blocks schematic |
 | settle_line_low | at most 50 | uV | 1.8 | 3.1 | 0.1 | extracted kernel, other blocks schematic |
 | settle_line_high | at most 50 | uV | 1.5 | 5.9 | 0.9 | extracted kernel, other blocks schematic |
-| settle_drift | at most 10 | uV |  |  |  | no figure |
+| settle_drift | at most 10 | uV |  |  |  | no figure, see signoff/pending |
 | settle_trim | at most 10 | uV | 3.1 (worst of 10) |  |  | extracted kernel, other blocks schematic |
 
 ## Crossing corners
@@ -294,7 +296,7 @@ and its row must then fail at every corner where it is judged.
 
 bias_stack_of_three raises the unit current from 123 to 184 nA at tt (tb/bias.spice), and with it
 both core voltages that the model fits, so it moves the model's figures too. A signoff sim run of
-the model testbench at slow_cold on a copy of this change with the patch applied read a unit
+the model testbench at slow_cold on a copy of commit da74f07 with the patch applied read a unit
 current at 27 C of 147.7 nA, against 98.9 nA without it, and trim codes 4, 3 and 34 in place of 5,
 4 and 36.
 
