@@ -91,5 +91,16 @@ records: rtl layout
 plots:
 	$(PYTHON) doc/plots.py build/records doc
 
+.PHONY: spread spectrum
+
+# Draw 100 mismatch samples from the tt model, with the core's mismatch taken from the trim
+# testbench's samples of the last signoff run
+spread:
+	$(PYTHON) model/spread.py build/records/model_tt/spec/model/tt/model/readings.json build/signoff/sparo/spec/trim doc
+
+# Noise spectrum at Vref from .noise runs of the kernel at tt
+spectrum:
+	$(PYTHON) model/spectrum.py build/records/noise_tt/spec/noise/tt doc
+
 clean:
 	rm -rf build

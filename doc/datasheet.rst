@@ -159,6 +159,41 @@ at X dominates, and the total of about 310 uVrms misses the stretch limit of 60 
 
 .. image:: noise.png
 
+The bars come from the noise testbench at each corner (``make records``). The spectrum below gives
+the densities of the three continuous parts at tt, referred to Vref at mid codes, from .noise runs
+of the extracted kernel (``make spectrum``, model/spectrum.py, which writes doc/noise_spectrum.csv).
+The sampled kT/C terms are white and are not in it. Over 10 Hz to 100 kHz the three read 90.5,
+91.8 and 145.2 uVrms, as in the noise testbench.
+
+.. image:: noise_spectrum.png
+
+Mismatch
+--------
+
+The model gives the spread over 100 mismatch samples (``make spread``, model/spread.py, which
+writes doc/mismatch_spread.csv). Each sample draws the core pair's offsets at 0 and 70 C from the
+covariance of the ten fixed-seed transistor samples of the trim testbench in the CI run of commit
+da74f07, and every unit capacitor from the kit's MIM mismatch (1 % over the square root of its
+area in square micrometres). Each sample is then trimmed from two points at 0 and 70 C, as the trim
+procedure does. Ten samples fix the covariance only roughly, the residual charge and hold share
+are taken from tt for every sample, and the drift after trim is the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - untrimmed Vref at 35 C, mid codes
+     - 398.6 mV mean, 14.1 mV sigma, 363.9 to 431.8 mV
+   * - least trim margin
+     - 1.39 LSB (none below 0.5 LSB)
+   * - trimmed Vref at 35 C
+     - 398.2 to 401.4 mV
+   * - drift after trim
+     - 27.1 ppm/C mean, 38.3 ppm/C greatest (none above 60)
+
+.. image:: mismatch_spread.png
+
 Characteristics
 ---------------
 
@@ -535,5 +570,5 @@ Unmet and not run
 - The CI run took 4502 s against the plan's 30 minutes.
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
   cannot meet. Density and fill are left to the chip.
-- The 100-sample mismatch spread and the noise spectrum are not recorded yet.
+- The mismatch spread comes from the model only. No 100-sample transistor run was made.
 - The crossings of the corners were run once on the schematic (README, section Crossing corners).

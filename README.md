@@ -124,8 +124,11 @@ from two whole-circuit points.
 
 `make records` runs the model testbench and the noise estimate at tt, slow_cold and fast_hot and
 the main testbench at tt, each through `signoff sim` into build/records/, and `make plots` draws
-the datasheet's plots from what those runs printed (doc/plots.py). doc/datasheet.rst is the
-datasheet.
+the datasheet's plots from what those runs printed (doc/plots.py). `make spread` draws 100
+mismatch samples from the tt model, with the core pair's mismatch estimated from the ten samples
+of the last signoff run's trim testbench, and `make spectrum` writes the noise spectrum at Vref
+(model/spread.py and model/spectrum.py, each into doc/ as a CSV and a PNG). doc/datasheet.rst is
+the datasheet.
 
 ## Sequencer bench and flow
 
