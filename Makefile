@@ -37,14 +37,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Main testbench at the typical corner
-sim-main: rtl
+sim-main: rtl extract
 	signoff sim signoff/sparo.toml main --corner tt
 
 # Whole sign-off
-signoff: rtl
+signoff: rtl extract
 	signoff run signoff/sparo.toml
 
-.PHONY: layout layout-plot layout-rules
+.PHONY: layout layout-plot layout-rules extract
 
 # Draw the kernel from the kit's PCells into build/layout/sparo_kernel.gds
 layout:
@@ -53,6 +53,11 @@ layout:
 # Picture of the drawn kernel for the documents
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+
+# Extract the drawn kernel and merge its parallel unit capacitors, for the whole-circuit benches
+extract: layout
+	signoff extract signoff/sparo_kernel.toml sparo_kernel
+	$(PYTHON) layout/merge_units.py build/extracted/sparo_kernel.spice build/extracted/sparo_kernel_merged.spice
 
 # Check the drawn kernel against LU.b and the wide-line spacing rules
 layout-rules: layout
@@ -65,7 +70,7 @@ seq-bench: rtl
 	python3 tb/seq_bench.py
 
 # Fit the model to block runs at the typical corner and set it against the whole circuit
-model: rtl layout
+model: rtl extract
 	signoff sim signoff/sparo.toml model --corner tt
 
 # Place and route the sequencer through the stock flow, then time it and read its power
@@ -79,7 +84,7 @@ flow:
 # not used here. doc/plots.py fails on any figure that a run did not print.
 RECORD_CORNERS = tt slow_cold fast_hot
 
-records: rtl layout
+records: rtl extract
 	for corner in $(RECORD_CORNERS); do \
 		signoff sim signoff/sparo.toml model --corner $$corner --out build/records/model_$$corner; \
 		signoff sim signoff/sparo.toml noise --corner $$corner --out build/records/noise_$$corner; \
@@ -104,3 +109,9 @@ spectrum:
 
 clean:
 	rm -rf build
+
+.PHONY: skews
+
+# Bias, OTA and main testbenches with the LV and HV families at different corners, outside CI
+skews: rtl extract
+	python3 tb/skews.py

@@ -422,6 +422,50 @@ The hand calculations use the following values:
      - none found
      - none needed
      - rows adc_capture and recovery at the three corners
+   * - 32
+     - Recovery was read for the second load against the hold end just before it, and the ADC
+       connected only in frames 6 and 8. That hold end still carries the first load's residual,
+       and in use the ADC connects in every second frame from ready on, so each load adds to the
+       ones before. At ss, 70 C and 1.08 V the hold end before each connection then sat 1.66 mV
+       below the load-free value (1.86 mV after the first loads), on the design of commit ebc8282.
+     - makes the recovery row untrue
+     - tb/main.spice now connects the ADC in frames 2, 4 and 6, from the first frame after ready,
+       reads every hold end at least 30 us after a connection against the settled value, and
+       runs five load-free frames after the last load for that value, which must show a step of
+       at most 50 uV
+     - rows recovery and settle_main at the three corners. The crossings are run by
+       signoff/crossings.toml outside CI.
+   * - 33
+     - The bias sets its unit current where an LV stack in saturation, gated by a subthreshold
+       HV diode, carries it, so the current follows VGS_hv - Vth_lv. The kit draws the LV and HV
+       globals independently, and the locked corners move both families together. With the two
+       corner libraries set apart tb/bias.spice gave from 28.2 nA (LV ss, HV ff, 70 C) to
+       289.8 nA (LV ff, HV ss, 0 C), against 123.4 nA at tt.
+     - breaks recovery and wake-up for one family's skew alone, and raises the active current
+       at the other end
+     - the OTA takes its gm from a bias of its own, a beta multiplier on rppd with its own
+       start-up (commit 06c5cfe). The core keeps the shared bias, whose spread the value trim
+       covers.
+     - row ota_gm at the three corners. The skews are not yet run by any script, and stand in
+       signoff/pending.
+   * - 34
+     - The hold loop's speed followed the bias unit, which falls about 0.85 %/K, and the OTA's
+       held bias converged by only about half its error each frame. At ss, 70 C and 1.08 V the
+       loop's time constant was about 12 us.
+     - breaks recovery at the hot, slow, low-supply end of the range, and kept points from
+       settling in fewer than twelve hold ends
+     - the OTA's own bias (finding 33) needs no hold. Boost now ends with the hold of frame 1,
+       and the drawn kernel's unit capacitors are merged before simulation (doc/failures.rst).
+       Every point deck settles within 5 uV by its sixth hold end in the runs there.
+     - rows ota_gm, recovery, settle_drift and settle_trim
+   * - 35
+     - CI took 4423 s on 8 cores at commit ebc8282, and the drift and trim points took about 330
+       of its 539 CPU-minutes.
+     - puts every landing at risk
+     - points of six hold ends in place of eight, the trim readings on the kernel with its bias
+       and phase generator in place of the whole circuit, shorter wake-up, power-up, line and
+       active runs, and a 10 ns step cap, which moved a point by 1 uV
+     - .ci/run's printed wall time, ci_time in signoff/pending
 
 Findings 24 to 27 ask for a circuit change, and finding 28 for a change of the RTL or its
 description. Finding 25 is the most severe, because it is likely to break recovery inside the

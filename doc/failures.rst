@@ -518,3 +518,31 @@ frame. At tt that gave -1010 at 0 C and 5207 at 35 C, because X moves by a few m
 OTA's offset between the two instants, more than the 1 uV that a gain of 5000 leaves there. The
 gain now comes from the OTA testbench, run at each temperature, and the offset goes into the
 residual charge.
+
+Unit capacitors in the extracted netlist
+----------------------------------------
+
+Magic writes each of the 625 unit cells of the capacitor array as its own cap_cmim, and the kit's
+cap_cmim puts 55 mohm in series with each. With that netlist a whole-circuit point at tt and 35 C
+wandered by up to 10 uV from one hold end to the next long after it had settled (398.832 to
+398.845 mV over hold ends 7 to 12), and a 20 ns step cap moved it by 0.67 mV against 5 ns.
+reltol 1e-5 and chgtol 1e-17 left both the level and the wander as they were. This wander, not a
+creep of Vref, is what gave the 10.3 uV step of the drift point at slow_cold and 35 C in the CI runs
+of commits fc8a0c0 and da74f07. layout/merge_units.py now writes each group of units that share
+both nets and their size as one cap_cmim of the summed area, which the kit's area term and its
+40 aF/m perimeter term make exact, and signoff simulates that netlist (the extracted key of
+sparo_kernel in signoff/sparo.toml). The same point then settled at 399.935 mV, moved by 1 uV or
+less from hold end 6 on, and moved by 1 uV with a 10 ns step cap. The merged netlist is the same
+circuit, so the 1.1 mV between the two is taken as an error of the unmerged simulation.
+
+End of boost on the drawn kernel
+--------------------------------
+
+On the extracted kernel the hold end of frame 2 fell 0.7 mV below that of frame 1 at tt and 35 C,
+and Vref needed three more frames to come back (398.78, 398.08, 398.73, 398.82 mV). The schematic
+showed no such step. Boost then fell at the clock edge that starts the sample of frame 2, and the
+extraction couples boost to obias by 2.1 fF, so the OTA's current was still moving through the
+auto-zero. The sequencer now ends boost with the hold of frame 1, a cycle before that sample. With
+the unit capacitors merged the hold ends of frames 1 to 4 then read 400.348, 399.880, 399.915 and
+399.929 mV, and every point settles within 5 uV by its sixth hold end, where it needed eight
+before.

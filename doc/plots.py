@@ -84,7 +84,7 @@ def main_run(records):
     trace = lines_of(text, "trace", 2)
     holds = lines_of(text, "hold_end", 3)
     enable, ready = lines_of(text, "wake", 2)[0]
-    connects = lines_of(text, "adc_connect", 2)[0]
+    connects = [time for _, time in lines_of(text, "adc_connect", 2)]
     return trace, holds, enable, ready, connects
 
 

@@ -134,18 +134,7 @@ SWEEP_BEFORE_US = 85.0
 
 def selects(codes):
     """Return the kernel's select and inverted select levels for codes (ptat, ctat, value)."""
-    ptat, ctat, value = codes
-    widths = ((ptat, 3), (ctat, 3), (value, 6))
-    for code, bits in widths:
-        if not isinstance(code, int) or not 0 <= code < 2 ** bits:
-            raise ValueError(f"code out of range: {code!r}")
-    levels = []
-    for inverted in (False, True):
-        for code, bits in widths:
-            for bit in reversed(range(bits)):
-                on = (code >> bit) & 1
-                levels.append("high" if on != inverted else "0")
-    return " ".join(levels)
+    return sparo_points.selects(codes)
 
 
 def start(folder, name, text):

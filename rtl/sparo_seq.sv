@@ -46,7 +46,7 @@ module sparo_seq (
     wire reset_sync_n = sync_second;
     wire [3:0] next_cycle = cycle + 4'd1;
     wire frame_start = (cycle == LAST_CYCLE);
-    wire first_start = frame_start && !boost && !ready;
+    wire first_start = frame_start && !boost && !second_frame && !ready;
 
     // Count cycles within a frame
     // The counter rests at the last cycle, so the first edge after the
@@ -65,6 +65,9 @@ module sparo_seq (
         end
 
     // Step through frames 0 and 1, then raise ready
+    // Boost ends with the hold of frame 1, a cycle before the sample of frame 2. Its fall kicks the
+    // OTA's bias through the drawn kernel's wiring, and the extra cycle lets that settle before
+    // the auto-zero.
     always_ff @(posedge wake_clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             kick         <= 1'b0;
@@ -81,8 +84,9 @@ module sparo_seq (
                 boost <= 1'b1;
             end else if (frame_start && boost && !second_frame) begin
                 second_frame <= 1'b1;
-            end else if (frame_start && second_frame) begin
+            end else if (cycle == 4'd14 && second_frame) begin
                 boost <= 1'b0;
+            end else if (frame_start && second_frame) begin
                 ready <= 1'b1;
             end
         end

@@ -18,12 +18,12 @@ ROOT = sparo_points.ROOT
 # same window, and their supply currents are added. Together in one deck they took about 45 CPU
 # minutes at tt, apart about 8 and 6. The sequencer's supply is vdd_gated behind the header, whose
 # drop at the logic's 0.2 uA is far below a millivolt, so the sum stands for the whole circuit.
-# Both windows are the ADC period of frames 5 and 6, from 48.25 us after ready rises, and the
-# analog one holds the host's first ADC load.
+# Both windows are the ADC period of frames 3 and 4, from 16.25 us after ready rises, and the
+# analog one holds the host's second ADC load.
 WINDOW = """
 let ready_rise = -1
 meas tran ready_rise when v(ready)=$&vhalf rise=1
-let t_from = ready_rise + 48u + 0.25u
+let t_from = ready_rise + 16u + 0.25u
 let t_to = t_from + 32u
 meas tran idd_mean avg i(vsupply) from=$&t_from to=$&t_to
 """
@@ -38,10 +38,17 @@ ANALOG_DECK = """Sparo active current, analog part
 
 vsupply vdd 0 {{vdd}}
 
-* ADC load in frame 6
-* The run stops 129 us after enable, past the end of frame 6 even at the latest start of frame 0.
-xhost ready xdut.hold xdut.core_on xdut.sample adc_connect adc_reset adc_host
+* ADC loads in frames 2 and 4
+* The run stops 99 us after enable, past the end of frame 4 even at the latest start of frame 0.
+vallow adc_allow 0 {{vdrive}}
+xhost ready xdut.hold xdut.core_on xdut.sample adc_allow adc_connect adc_reset adc_host
 xadc vref adc_connect adc_reset 0 adc_sampler
+
+* Clock pins of the gate-level sequencer
+* Seven flip-flops and the clock gate take the clock, 24.3 fF by the kit's typical Liberty
+* (2.77 fF and 4.94 fF). The logic deck drives them from an ideal source, so their charge is drawn
+* here, from clk_buf's driver.
+cclock_pins xdut.clk_buf 0 24.3f
 .ic v(vref)=0.4 v(xdut.vdd_gated)=0
 .csparam vhalf={{vdd/2}}
 .csparam vdrive_half={{vdrive/2}}
@@ -49,10 +56,10 @@ xadc vref adc_connect adc_reset 0 adc_sampler
 .control
 set num_threads=1
 save v(ready) v(adc_connect) i(vsupply)
-tran 5n 130u uic
+tran 10n 100u uic
 {window}
 let t_connect = -1
-meas tran t_connect when v(adc_connect)=$&vdrive_half rise=1
+meas tran t_connect when v(adc_connect)=$&vdrive_half rise=2
 let load_in_period = 0
 if t_connect > t_from and t_connect < t_to
   let load_in_period = 1
@@ -80,7 +87,8 @@ xsequencer_gates vdd_gated 0 reset_n clk kick boost core_on sample hold ready sp
 .control
 set num_threads=1
 save v(ready) i(vsupply)
-tran 5n 130u
+* At a 5 ns step cap the gate-level run stopped on a timestep too small at 77.5 us
+tran 10n 100u
 {window}
 let idd_ua = -1e6*idd_mean
 print idd_ua

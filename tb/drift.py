@@ -28,14 +28,14 @@ def main():
     print(f"codes {chosen}, real {codes['ptat_real']:.2f} {codes['ctat_real']:.2f} "
           f"{codes['value_real']:.2f}", flush=True)
 
-    # Read Vref at five temperatures with those codes
+    # Read the kernel's Vref at five temperatures with those codes
     presets = [sparo_model.predicted_vref(point, MID_CODES, chosen) for point in (cold, hot)]
     points = []
     for temp in BOX_TEMPS:
         share = (temp - TRIM_TEMPS[0]) / (TRIM_TEMPS[1] - TRIM_TEMPS[0])
         preset = presets[0] + share * (presets[1] - presets[0])
         points.append({"name": f"box_{temp:g}C", "temp": temp, "codes": chosen, "vref_preset": preset})
-    readings = sparo_points.run_points(settings, folder, points)
+    readings = sparo_points.run_points(settings, folder, points, deck=sparo_points.kernel_deck)
     vrefs = [reading["vref"] for reading in readings]
 
     tc_ppm = sparo_model.box_tc_ppm(BOX_TEMPS, vrefs)

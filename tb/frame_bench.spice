@@ -7,12 +7,18 @@
 vsupply vdd 0 {vdd}
 
 * Run length
-* Cycle 0 of frame 0 starts once the bias runs, about 3 to 15 us after enable. The run stops 197 us
-* after enable, past the hold end of frame 10 even at the latest start.
-.param tstop=198u
+* Cycle 0 of frame 0 starts once the bias runs, about 3 to 17 us after enable. With the ADC's loads
+* the run reads the hold ends of frames 0 to 11, and stops past the last even at the latest start.
+* Without them it reads frames 0 to 5. The settled value is the last hold end of the run.
+.param falls={6 + 6*adc_loads}
+.param tstop={16u*falls + 22u}
 
 * ADC loads
-xhost ready xdut.hold xdut.core_on xdut.sample adc_connect adc_reset adc_host
+* The deck that includes this body sets adc_loads before it. With adc_loads at 1 the ADC connects in every second frame from ready, in frames 2, 4 and 6. The
+* hold end two frames after each connection is read against the settled value, and the run goes on
+* load-free for five frames after the last one.
+vallow adc_allow 0 {adc_loads*vdrive}
+xhost ready xdut.hold xdut.core_on xdut.sample adc_allow adc_connect adc_reset adc_host
 xadc vref adc_connect adc_reset 0 adc_sampler
 
 .ic v(vref)=0 v(xdut.vdd_gated)=0
@@ -22,16 +28,18 @@ xadc vref adc_connect adc_reset 0 adc_sampler
 .csparam vhalf={vdd/2}
 .csparam vdrive_half={vdrive/2}
 .csparam vgood={0.9*vdd}
+.csparam falls={falls}
+.csparam loads={3*adc_loads}
 
 .control
 set num_threads=1
 save v(vref) v(ready) v(en) v(xdut.ph) v(xdut.p1e) v(xdut.vdd_gated) v(xdut.reset_n) v(xdut.core_a)
 + v(xdut.x) v(xadc.sample) v(adc_connect)
-tran 5n $&tstop uic
+* A 10 ns step cap moved a point's Vref by 1 uV against 5 ns and ran 16 % faster
+tran 10n $&tstop uic
 
 * Read every hold end
 * ph falls for the k-th time at the end of the hold of frame k - 1.
-let falls = 11
 let hold_end = vector(falls + 1)
 let hold_time = vector(falls + 1)
 let k = 1
@@ -67,10 +75,10 @@ while trace_time < tstop - 2u
 end
 
 * Settled value
-* Frames 2 to 6 carry no load. The hold end of frame 6 is the settled value when it moved no
-* more than 50 uV from frame 5.
-let vref_v = hold_end[7]
-let vref_step_uv = 1e6*abs(hold_end[7] - hold_end[6])
+* The last hold end of the run is the settled value when it moved no more than 50 uV from the one
+* before.
+let vref_v = hold_end[falls]
+let vref_step_uv = 1e6*abs(hold_end[falls] - hold_end[falls - 1])
 print vref_step_uv
 let settled = 0
 if vref_step_uv <= 50 and vref_v > 0.1
@@ -78,21 +86,63 @@ if vref_step_uv <= 50 and vref_v > 0.1
   let vref_mv = 1000*vref_v
   print vref_mv
 else
-  echo "no settled value: the step between the hold ends of frames 5 and 6 exceeds 50 uV, or Vref is dead"
+  echo "no settled value: the step between the last two hold ends exceeds 50 uV, or Vref is dead"
 end
 
-* Wake-up
-* The hold end after the last one outside the band, over frames 0 to 6.
-let band = 0.005*vref_v
-let outside = 0
+* ADC connections
+* Load c follows the hold end of frame 2c (fall 2c + 1) by less than 1 us. Each hold end that
+* lies at least 30 us after the latest connection before it counts for recovery, and a hold end
+* closer after a connection than that counts for neither recovery nor wake-up.
+let t_connect = vector(loads + 1)
+let t_release = vector(loads + 1)
+let after_load = vector(falls + 1)
+let aligned = 1
+let c = 1
+while c <= loads
+  let tc = -1
+  let tr = -1
+  meas tran tc when v(adc_connect)=$&vdrive_half rise=$&c
+  meas tran tr when v(adc_connect)=$&vdrive_half fall=$&c
+  let t_connect[c] = tc
+  let t_release[c] = tr
+  let tc_ns = 1e9*tc
+  echo "adc_connect $&c $&tc_ns"
+  let gap_us = (tc - hold_time[2*c + 1])*1e6
+  if gap_us <= 0 or gap_us >= 1
+    let aligned = 0
+  end
+  let c = c + 1
+end
+if loads > 0
+  print aligned
+end
 let k = 1
-while k <= 7
-  if abs(hold_end[k] - vref_v) > band
-    let outside = k
+while k <= falls
+  let after_load[k] = -1
+  let c = 1
+  while c <= loads
+    if t_connect[c] < hold_time[k]
+      let after_load[k] = (hold_time[k] - t_connect[c])*1e6
+    end
+    let c = c + 1
   end
   let k = k + 1
 end
-if settled > 0 and outside < 7
+
+* Wake-up
+* The hold end after the last one outside the band, over every hold end that the loads leave alone.
+let band = 0.005*vref_v
+let outside = 0
+let k = 1
+while k <= falls
+  if after_load[k] < 0 or after_load[k] >= 30
+    if abs(hold_end[k] - vref_v) > band
+      let outside = k
+    end
+  end
+  let k = k + 1
+end
+if settled > 0 and outside < falls
   let wake_us = (hold_time[outside + 1] - t_enable)*1e6
   print wake_us
 else
@@ -107,65 +157,49 @@ if settled > 0 and ready_offset_us > 0 and ready_offset_us < 16
   print ready_error_pct
 end
 
-* Recovery against the hold end just before each load
-* Load 1 follows the hold end of frame 6 and is read at frame 8, and load 2 follows frame 8 and is
-* read at frame 10, each 32 us after the load.
-let t_connect1 = -1
-let t_connect2 = -1
-let t_release1 = -1
-let t_release2 = -1
-meas tran t_connect1 when v(adc_connect)=$&vdrive_half rise=1
-meas tran t_connect2 when v(adc_connect)=$&vdrive_half rise=2
-meas tran t_release1 when v(adc_connect)=$&vdrive_half fall=1
-meas tran t_release2 when v(adc_connect)=$&vdrive_half fall=2
-let connect1_ns = 1e9*t_connect1
-let connect2_ns = 1e9*t_connect2
-echo "adc_connect $&connect1_ns $&connect2_ns"
-let load1_frame = floor((t_connect1 - t_ready)/16e-6) + 2
-let load2_frame = floor((t_connect2 - t_ready)/16e-6) + 2
-print load1_frame load2_frame
-let load1_gap_us = (t_connect1 - hold_time[7])*1e6
-let load2_gap_us = (t_connect2 - hold_time[9])*1e6
-let read1_gap_us = (hold_time[9] - t_connect1)*1e6
-let read2_gap_us = (hold_time[11] - t_connect2)*1e6
-print load1_gap_us load2_gap_us read1_gap_us read2_gap_us
-let aligned = 0
-if load1_frame = 6 and load2_frame = 8 and load1_gap_us > 0 and load1_gap_us < 1 and load2_gap_us > 0
-  if load2_gap_us < 1 and read1_gap_us >= 30 and read2_gap_us >= 30
-    let aligned = 1
+* Recovery against the settled value
+* Every hold end from 30 us after a connection on, the settled one itself left out.
+if loads > 0
+  let recovery_mv = -1
+  let read_count = 0
+  let k = 1
+  while k < falls
+    if after_load[k] >= 30
+      let error_mv = 1000*abs(hold_end[k] - vref_v)
+      let after_us = after_load[k]
+      echo "recovery_read $&k $&after_us $&error_mv"
+      let read_count = read_count + 1
+      if error_mv > recovery_mv
+        let recovery_mv = error_mv
+      end
+    end
+    let k = k + 1
   end
-end
-if settled > 0 and aligned > 0
-  let recovery1_mv = 1000*abs(hold_end[9] - hold_end[7])
-  let recovery2_mv = 1000*abs(hold_end[11] - hold_end[9])
-  let recovery_mv = recovery1_mv
-  if recovery2_mv > recovery1_mv
-    let recovery_mv = recovery2_mv
+  print read_count
+  if settled > 0 and aligned > 0 and read_count >= loads
+    print recovery_mv
+  else
+    echo "no recovery figure: Vref has not settled, or a load missed its frame"
   end
-  print recovery1_mv recovery2_mv
-  print recovery_mv
-else
-  echo "no recovery figure: Vref has not settled, or the loads missed their frames"
-end
 
-* ADC capture against the fixed charge-sharing ratio
-if aligned > 0
-  let t_before1 = t_connect1 - 10n
-  let t_before2 = t_connect2 - 10n
-  let t_capture1 = t_release1 - 20n
-  let t_capture2 = t_release2 - 20n
-  meas tran adc_capture1 find v(xadc.sample) at=$&t_capture1
-  meas tran adc_capture2 find v(xadc.sample) at=$&t_capture2
-  meas tran vref_before1 find v(vref) at=$&t_before1
-  meas tran vref_before2 find v(vref) at=$&t_before2
+  * ADC capture against the fixed charge-sharing ratio
+  let adc_capture_error_pct = 0
   let adc_ratio = 30/31
-  let adc_error1 = 100*abs(adc_capture1/(adc_ratio*vref_before1) - 1)
-  let adc_error2 = 100*abs(adc_capture2/(adc_ratio*vref_before2) - 1)
-  let adc_capture_error_pct = adc_error1
-  if adc_error2 > adc_error1
-    let adc_capture_error_pct = adc_error2
+  let c = 1
+  while c <= loads
+    let t_before = t_connect[c] - 10n
+    let t_capture = t_release[c] - 20n
+    meas tran adc_capture find v(xadc.sample) at=$&t_capture
+    meas tran vref_before find v(vref) at=$&t_before
+    let adc_error = 100*abs(adc_capture/(adc_ratio*vref_before) - 1)
+    if adc_error > adc_capture_error_pct
+      let adc_capture_error_pct = adc_error
+    end
+    let c = c + 1
   end
-  print adc_capture_error_pct
+  if aligned > 0
+    print adc_capture_error_pct
+  end
 end
 
 * Rail-good to reset release

@@ -3,14 +3,13 @@
 .include drive.spice
 
 * Supply ramp
-* The circuit wakes at 1.08 V. The supply ramps to 1.32 V in 6 us at tramp, in about frame 7, and
-* each supply is read at the last hold end before the ramp and at the last hold end of the run. The
-* run ends six hold ends after the ramp, because the extracted kernel still moves by up to 64 uV at
-* the fourth.
+* The circuit wakes at 1.08 V. The supply ramps to 1.32 V in 6 us at tramp, after the hold end of
+* frame 4 even at the latest start, and each supply is read at the last hold end before the ramp
+* and at the last hold end of the run. The run ends five hold ends after the ramp or more.
 .param vlow=1.08
 .param vhigh=1.32
-.param tramp=128u
-.param tstop=232u
+.param tramp=100u
+.param tstop=184u
 vsupply vdd 0 pwl(0 {vlow} {tramp} {vlow} {tramp+6u} {vhigh})
 
 .ic v(vref)=0.4 v(xdut.vdd_gated)=0
@@ -24,7 +23,7 @@ vsupply vdd 0 pwl(0 {vlow} {tramp} {vlow} {tramp+6u} {vhigh})
 .control
 set num_threads=1
 save v(vref) v(xdut.ph)
-tran 5n $&tstop uic
+tran 10n $&tstop uic
 
 * Read the last two hold ends before the ramp
 meas tran t_low when v(xdut.ph)=$&vhalf fall=last to=$&tramp

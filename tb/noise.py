@@ -20,7 +20,6 @@ AUTO_ZERO_DELAY = "13e-6"
 
 
 # Bits of the PTAT, CTAT and value codes
-SELECT_WIDTHS = (3, 3, 6)
 
 KERNEL_DECK = """{title}
 .include {header}
@@ -160,15 +159,10 @@ print ota_input
 
 
 def selects(codes):
-    """Return the kernel's select and inverted select levels for (ptat, ctat, value) codes."""
-    bits = []
-    for code, width in zip(codes, SELECT_WIDTHS):
-        if not 0 <= code < 2 ** width:
-            raise ValueError(f"code {code} does not fit {width} bits")
-        bits += [(code >> bit) & 1 for bit in reversed(range(width))]
-    levels = ["high" if bit else "0" for bit in bits]
-    inverted = ["0" if bit else "high" for bit in bits]
-    return " ".join(levels) + "\n+ " + " ".join(inverted)
+    """Return the kernel's select and inverted select levels for (ptat, ctat, value) codes, on two lines."""
+    levels = sparo_points.selects(tuple(codes)).split()
+    half = len(levels) // 2
+    return " ".join(levels[:half]) + "\n+ " + " ".join(levels[half:])
 
 
 def run_deck(folder, name, text, figures):

@@ -4,8 +4,9 @@
 
 * Supply ramp from 0 V with en tied to the supply
 * The bench's own enable source is cut off, and en follows vdd through 1 kohm.
+* ready rises 50 to 56 us into the run, and the run stops past the hold end of frame 6.
 .param tramp=10u
-.param tstop=208u
+.param tstop=142u
 vsupply vdd 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 .param en_resistance=1e12
 rtie vdd en 1k
@@ -18,7 +19,7 @@ rtie vdd en 1k
 .control
 set num_threads=1
 save v(vref) v(ready) v(xdut.ph) v(xdut.bias_ok)
-tran 5n $&tstop uic
+tran 10n $&tstop uic
 
 * Bias and ready
 let t_bias = -1

@@ -53,7 +53,7 @@ module seq_bench;
         sample  = (cycle <= 1);
         hold    = (cycle >= 3) && (cycle <= 14);
         kick    = (frame == 0) && (cycle <= 3);
-        boost   = (frame < READY_FRAME);
+        boost   = (frame < READY_FRAME - 1) || (frame == READY_FRAME - 1 && cycle <= 14);
         ready   = (frame >= READY_FRAME);
         return {kick, boost, core_on, sample, hold, ready};
     endfunction

@@ -34,12 +34,13 @@ meas tran core_on_rise when v(seq_core_on)=$&threshold rise=2
 * Compare with the frame table
 * The clock rises at 0.5 us + k us and the reset releases at 1.7 us, so
 * cycle 0 opens at the edge at 4.5 us, after the two synchronising flops.
+* Boost falls where cycle 15 of frame 1 opens, and ready where frame 2 opens.
 let cycle_zero = 4.5e-6
 let expected = vector(7)
 let measured = vector(7)
 let expected[0] = cycle_zero
 let expected[1] = cycle_zero + 4e-6
-let expected[2] = cycle_zero + 32e-6
+let expected[2] = cycle_zero + 31e-6
 let expected[3] = cycle_zero + 32e-6
 let expected[4] = cycle_zero + 16e-6
 let expected[5] = cycle_zero + 3e-6

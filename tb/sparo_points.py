@@ -15,12 +15,22 @@ MID_CODES = (4, 4, 32)
 TRIM_TEMPS = (0.0, 70.0)
 
 # Frame timing of the point decks
-# Each point reads the hold ends of frames 0 to 7 and gives a figure only when the last two lie
-# within SETTLE_LIMIT_UV of each other. The run stops past the eighth hold end even at the latest
-# start of frame 0, about 15 us after enable.
-HOLD_ENDS = 8
-STOP_TIME = "160u"
+# Each point reads the hold ends of frames 0 to 5 and gives a figure only when the last two lie
+# within SETTLE_LIMIT_UV of each other. The whole-circuit run stops past the sixth hold end even at
+# the latest start of frame 0, about 16 us after enable.
+HOLD_ENDS = 6
+STOP_TIME = "118u"
 SETTLE_LIMIT_UV = 10.0
+
+# Kernel points
+# The drift and trim readings depend on the core, the capacitors, the OTA and their bias, so they
+# run on the kernel with its bias, the OTA's bias and the phase generator, driven by sources that
+# repeat the sequencer's frames. The model testbench reads the whole circuit at tt. Frame 0 opens at KERNEL_FIRST_US. Boost is on from frame 0 to the end of the
+# hold of frame 1, and kick until cycle 3 of frame 0, as the sequencer gives them. Driven this way
+# the end of boost still moves the hold end of frame 2 by about 0.25 mV at slow_cold, so these
+# points read one hold end more than the whole circuit.
+KERNEL_FIRST_US = 8.0
+KERNEL_HOLD_ENDS = HOLD_ENDS + 1
 
 POINT_DECK = """Sparo whole-circuit point
 .include {header}
@@ -41,7 +51,8 @@ vsupply vdd 0 {{vdd}}
 .control
 set num_threads=1
 save v(vref) v(xdut.ph) v(xdut.p1e) v(xdut.core_a) v(xdut.core_b)
-tran 5n {stop} uic
+* A 10 ns step cap moved Vref by 1 uV against 5 ns and ran 16 % faster
+tran 10n {stop} uic
 
 * Read the last two hold ends
 let last = {hold_ends}
@@ -61,6 +72,57 @@ print vref_end vref_step_uv vgs_a vgs_b
 .end
 """
 
+
+KERNEL_DECK = """Sparo kernel point
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+ven en_drive 0 pwl(0 0 0.5u 0 0.505u {{vdd}})
+ren en_drive en 1k
+vhigh high 0 {{vdd}}
+
+* Sequencer outputs
+vkick kick_drive 0 pwl(0 {{vdd}} {kick_end}u {{vdd}} {kick_fall}u 0)
+rkick kick_drive kick 1k
+vboost boost_drive 0 pwl(0 0 {boost_start}u 0 {boost_rise}u {{vdd}} {boost_end}u {{vdd}} {boost_fall}u 0)
+rboost boost_drive boost 1k
+vcore_on core_on_drive 0 pulse(0 {{vdd}} {core_on_start}u 5n 5n 2.995u 16u)
+rcore_on core_on_drive core_on 1k
+vsample sample_drive 0 pulse(0 {{vdd}} {sample_start}u 5n 5n 1.995u 16u)
+rsample sample_drive sample 1k
+vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 11.995u 16u)
+rhold hold_drive hold 1k
+
+xbias vdd 0 en pbias pcasc bias_ok sparo_bias
+xotabias vdd 0 en obias ocasc sparo_otabias
+xphases vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
+xkernel vdd 0 en kick leg_on boost obias ocasc pbias pcasc p1 p1e p1eb p2 ph
++ {selects}
++ core_a core_b x out vref sparo_kernel
+
+* Start the hold and X near their final values
+.ic v(vref)={vref_preset} v(x)={x_preset}
+.csparam vhalf={{vdd/2}}
+
+.control
+set num_threads=1
+save vref ph core_a core_b
+tran 5n {stop}u uic
+
+* Read the last two hold ends
+let last = {hold_ends}
+let before = last - 1
+meas tran vref_end find v(vref) when v(ph)=$&vhalf fall=$&last
+meas tran vref_before find v(vref) when v(ph)=$&vhalf fall=$&before
+let vref_step_uv = 1e6*abs(vref_end - vref_before)
+
+* Read the core 10 ns before the end of the sample of the frame before the last
+meas tran vgs_a find v(core_a) at={core_time}u
+meas tran vgs_b find v(core_b) at={core_time}u
+print vref_end vref_step_uv vgs_a vgs_b
+.endc
+.end
+"""
 
 def environment():
     """Return the sign-off settings that a command bench is given, failing on any missing."""
@@ -134,7 +196,45 @@ def prepare(settings, folder):
     return spiceinit, top
 
 
-def run_points(settings, folder, points):
+def whole_deck(point, header, netlist, top):
+    """Return the whole-circuit point deck."""
+    ptat, ctat, value = point["codes"]
+    return POINT_DECK.format(
+        header=header, netlist=netlist, top=top, drive=ROOT / "tb/drive.spice",
+        ptat=ptat, ctat=ctat, value=value, vref_preset=f"{point['vref_preset']:.4f}",
+        x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, hold_ends=HOLD_ENDS)
+
+
+def kernel_deck(point, header, netlist, top):
+    """Return the kernel point deck, with the sequencer's frames from sources."""
+    first = KERNEL_FIRST_US
+    last_frame = KERNEL_HOLD_ENDS - 1
+    times = {"kick_end": first + 3.0, "kick_fall": first + 3.005, "boost_start": first,
+             "boost_rise": first + 0.005, "boost_end": first + 16 + 15.0, "boost_fall": first + 16 + 15.005,
+             "core_on_start": first - 1.0, "sample_start": first, "hold_start": first + 3.0,
+             "stop": first + 16 * last_frame + 15.2, "core_time": first + 16 * (last_frame - 1) + 1.99}
+    return KERNEL_DECK.format(
+        header=header, netlist=netlist, selects=selects(point["codes"]), hold_ends=KERNEL_HOLD_ENDS,
+        vref_preset=f"{point['vref_preset']:.4f}", x_preset=f"{point.get('x_preset', 0.3):.4f}",
+        **{name: f"{round(value, 6):g}" for name, value in times.items()})
+
+
+def selects(codes):
+    """Return the kernel's select and inverted select levels for codes (ptat, ctat, value)."""
+    widths = tuple(zip(codes, (3, 3, 6)))
+    for code, bits in widths:
+        if not isinstance(code, int) or not 0 <= code < 2 ** bits:
+            raise ValueError(f"code out of range: {code!r}")
+    levels = []
+    for inverted in (False, True):
+        for code, bits in widths:
+            for bit in reversed(range(bits)):
+                on = (code >> bit) & 1
+                levels.append("high" if on != inverted else "0")
+    return " ".join(levels)
+
+
+def run_points(settings, folder, points, deck=whole_deck):
     """Run every point as its own single-thread ngspice process and return their figures.
 
     points is a list of dicts with name, temp, codes (ptat, ctat, value) and vref_preset.
@@ -149,11 +249,7 @@ def run_points(settings, folder, points):
         header = point_folder / "header.spice"
         header.write_text(header_at(header_text, point["temp"]))
         ptat, ctat, value = point["codes"]
-        deck = point_folder / "point.spice"
-        deck.write_text(POINT_DECK.format(
-            header=header, netlist=settings["SIGNOFF_NETLIST"], top=top, drive=ROOT / "tb/drive.spice",
-            ptat=ptat, ctat=ctat, value=value, vref_preset=f"{point['vref_preset']:.4f}",
-            x_preset=f"{point.get('x_preset', 0.3):.4f}", stop=STOP_TIME, hold_ends=HOLD_ENDS))
+        (point_folder / "point.spice").write_text(deck(point, header, settings["SIGNOFF_NETLIST"], top))
         log = open(point_folder / "point.log", "w")
         print(f"start {point['name']} at {point['temp']:g} C, codes {ptat} {ctat} {value}", flush=True)
         process = subprocess.Popen(["ngspice", "-b", "point.spice"], cwd=point_folder, stdout=log,
@@ -188,11 +284,11 @@ def run_points(settings, folder, points):
 
 
 def run_trim_points(settings, folder, bench):
-    """Read the core and Vref at both ends of the range with mid codes, and return both points."""
-    print(f"{bench} at {settings['SIGNOFF_CORNER']}: two points with mid codes", flush=True)
+    """Read the core and Vref of the kernel at both ends of the range with mid codes."""
+    print(f"{bench} at {settings['SIGNOFF_CORNER']}: two kernel points with mid codes", flush=True)
     points = [{"name": f"trim_{temp:g}C", "temp": temp, "codes": MID_CODES, "vref_preset": 0.40}
               for temp in TRIM_TEMPS]
-    cold, hot = run_points(settings, folder, points)
+    cold, hot = run_points(settings, folder, points, deck=kernel_deck)
     return cold, hot
 
 

@@ -33,6 +33,7 @@ def run_bench(folder, read1, read2, edit=None):
         f".lib {MODELS / 'cornerCAP.lib'} cap_typ",
         ".param vdd=1.2",
         ".param vdrive=1.2",
+        ".param adc_loads=1",
         body,
         f".param read1={read1}",
         f".param read2={read2}",
@@ -45,11 +46,16 @@ def run_bench(folder, read1, read2, edit=None):
     print(f"running the frame testbench on the stand-in in {folder}")
     result = subprocess.run(["ngspice", "-b", "main.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
-    figures = {}
+    figures = {"connects": [], "reads": []}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+        parts = line.split()
+        if parts[:1] == ["adc_connect"]:
+            figures["connects"].append(float(parts[2]))
+        if parts[:1] == ["recovery_read"]:
+            figures["reads"].append(int(parts[1]))
     return figures
 
 
@@ -63,8 +69,9 @@ def test_settled_value_and_its_step(first_load_worse):
     assert first_load_worse["vref_step_uv"] == pytest.approx(20.0, abs=0.5)
 
 
-def test_wakeup_at_last_entry_into_band(first_load_worse):
-    # Frame 1 misses the band by 2 mV, so the circuit is awake at the hold end of frame 2
+def test_wakeup_leaves_out_hold_ends_just_after_a_load(first_load_worse):
+    # Frame 1 misses the band by 4 mV. Frames 3, 5 and 7 miss it too, but each follows a connection
+    # by 15 us, so the circuit is awake at the hold end of frame 2.
     assert first_load_worse["wake_us"] == pytest.approx(FRAME0_US + 2 * 16 + 15 - ENABLE_US, abs=0.01)
 
 
@@ -73,11 +80,17 @@ def test_ready_error(first_load_worse):
     assert first_load_worse["ready_offset_us"] == pytest.approx(15.0, abs=0.02)
 
 
-def test_loads_in_their_frames(first_load_worse):
-    assert first_load_worse["load1_frame"] == 6
-    assert first_load_worse["load2_frame"] == 8
-    assert first_load_worse["load1_gap_us"] == pytest.approx(0.1, abs=0.02)
-    assert first_load_worse["read1_gap_us"] == pytest.approx(31.9, abs=0.02)
+def test_loads_in_every_second_frame_from_ready(first_load_worse):
+    # Connections 100 ns after the hold ends of frames 2, 4 and 6
+    expected = [1000 * (FRAME0_US + 16 * frame + 15.1) for frame in (2, 4, 6)]
+    assert first_load_worse["connects"] == pytest.approx(expected, abs=20)
+    assert first_load_worse["aligned"] == 1
+
+
+def test_recovery_reads_every_hold_end_30us_after_a_load(first_load_worse):
+    # Falls 5, 7 and 9 follow a connection by 31.9 us, falls 10 and 11 the last one by more
+    assert first_load_worse["reads"] == [5, 7, 9, 10, 11]
+    assert first_load_worse["read_count"] == 5
 
 
 def test_reset_after_rail(first_load_worse):
@@ -96,21 +109,18 @@ def test_adc_capture_against_ratio(first_load_worse):
     assert first_load_worse["adc_capture_error_pct"] == pytest.approx(100 / 30, rel=1e-3)
 
 
-def test_recovery_against_hold_end_before_each_load(first_load_worse, tmp_path):
-    # Load 1 is read against frame 6 and load 2 against frame 8, worst of both in either order
-    assert first_load_worse["recovery1_mv"] == pytest.approx(1000 * (0.4015 - SETTLED), abs=1e-3)
-    assert first_load_worse["recovery2_mv"] == pytest.approx(1.3, abs=1e-3)
-    assert first_load_worse["recovery_mv"] == pytest.approx(1.48, abs=1e-3)
+def test_recovery_against_the_settled_value(first_load_worse, tmp_path):
+    # The worst read hold end sets the figure, in either order
+    assert first_load_worse["recovery_mv"] == pytest.approx(1000 * (0.4015 - SETTLED), abs=1e-3)
     second = run_bench(tmp_path, 0.4006, 0.3990)
-    assert second["recovery1_mv"] == pytest.approx(1000 * (0.4006 - SETTLED), abs=1e-3)
-    assert second["recovery_mv"] == pytest.approx(1.6, abs=1e-3)
+    assert second["recovery_mv"] == pytest.approx(1000 * (SETTLED - 0.3990), abs=1e-3)
 
 
 def test_unsettled_value_gives_no_figure(tmp_path):
-    # Frame 6 moves 100 uV from frame 5, twice the settling share
+    # The last hold end moves 60 uV from the one before, more than the settling share
     figures = run_bench(tmp_path, 0.4015, 0.4002,
                         edit=lambda deck: deck.replace("\n.end", "\n.param settled=0.4001\n.end"))
-    assert figures["vref_step_uv"] == pytest.approx(100.0, abs=0.5)
+    assert figures["vref_step_uv"] == pytest.approx(60.0, abs=0.5)
     for name in ("vref_mv", "wake_us", "ready_error_pct", "recovery_mv"):
         assert name not in figures
 
@@ -124,8 +134,8 @@ def test_dead_circuit_gives_no_figure(tmp_path):
 
 
 def test_missing_hold_end_fails(tmp_path):
-    # Stop before the hold end of frame 6, so the settled value cannot be read
+    # Stop after the hold end of frame 2, so the settled value cannot be read
     figures = run_bench(tmp_path, 0.4015, 0.4002,
-                        edit=lambda deck: deck.replace(".param tstop=198u", ".param tstop=60u"))
+                        edit=lambda deck: deck.replace(".param tstop={16u*falls + 22u}", ".param tstop=60u"))
     assert "vref_mv" not in figures
     assert "recovery_mv" not in figures

@@ -60,3 +60,22 @@ def test_environment_must_come_from_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         sparo_points.environment()
+
+
+def test_kernel_point_follows_the_sequencer_frames():
+    # Frame 0 opens at 8 us: boost from there to the end of the hold of frame 1, hold from cycle 3
+    point = {"name": "p", "temp": 0.0, "codes": (4, 4, 32), "vref_preset": 0.4}
+    deck = sparo_points.kernel_deck(point, "header.spice", "cells.spice", "top.spice")
+    assert "pwl(0 0 8u 0 8.005u {vdd} 39u {vdd} 39.005u 0)" in deck
+    assert "pulse(0 {vdd} 11u 5n 5n 11.995u 16u)" in deck
+    assert f"let last = {sparo_points.KERNEL_HOLD_ENDS}" in deck
+    # The run stops just past the last hold end, and the core is read in the sample before it
+    last = sparo_points.KERNEL_HOLD_ENDS - 1
+    assert f"tran 5n {8 + 16 * last + 15.2:g}u uic" in deck
+    assert f"at={8 + 16 * (last - 1) + 1.99:g}u" in deck
+
+
+def test_kernel_point_refuses_a_code_out_of_range():
+    point = {"name": "p", "temp": 0.0, "codes": (8, 4, 32), "vref_preset": 0.4}
+    with pytest.raises(ValueError, match="out of range"):
+        sparo_points.kernel_deck(point, "header.spice", "cells.spice", "top.spice")

@@ -25,19 +25,20 @@ vcore_on core_on vss pulse(0 1.2 {frame0-1u+2.5n} 5n 5n {3u-5n} 16u)
 vready ready vss pwl(0 0 {frame0+32u+2.5n} 0 {frame0+32u+7.5n} 1.2)
 
 * Vref, one value per frame
-* Frames 0 to 10 end at 0.200, 0.396, 0.401, 0.400, 0.4001, 0.400, settled, 0.4002, read1,
-* 0.4001 and read2.
+* Frames 0 to 11 end at 0.200, 0.396, 0.401, 0.3975, read1, 0.3978, 0.4001, 0.3976, read2, 0.40005,
+* 0.40004 and settled. Frames 3, 5 and 7 follow an ADC connection by 15 us and lie outside the band.
 vvref vref_source vss pwl(0 0.200
 + {frame0+16.5u} 0.200 {frame0+16.505u} 0.396
 + {frame0+32.5u} 0.396 {frame0+32.505u} 0.401
-+ {frame0+48.5u} 0.401 {frame0+48.505u} 0.400
-+ {frame0+64.5u} 0.400 {frame0+64.505u} 0.4001
-+ {frame0+80.5u} 0.4001 {frame0+80.505u} 0.400
-+ {frame0+96.5u} 0.400 {frame0+96.505u} {settled}
-+ {frame0+112.5u} {settled} {frame0+112.505u} 0.4002
-+ {frame0+128.5u} 0.4002 {frame0+128.505u} {read1}
-+ {frame0+144.5u} {read1} {frame0+144.505u} 0.4001
-+ {frame0+160.5u} 0.4001 {frame0+160.505u} {read2})
++ {frame0+48.5u} 0.401 {frame0+48.505u} 0.3975
++ {frame0+64.5u} 0.3975 {frame0+64.505u} {read1}
++ {frame0+80.5u} {read1} {frame0+80.505u} 0.3978
++ {frame0+96.5u} 0.3978 {frame0+96.505u} 0.4001
++ {frame0+112.5u} 0.4001 {frame0+112.505u} 0.3976
++ {frame0+128.5u} 0.3976 {frame0+128.505u} {read2}
++ {frame0+144.5u} {read2} {frame0+144.505u} 0.40005
++ {frame0+160.5u} 0.40005 {frame0+160.505u} 0.40004
++ {frame0+176.5u} 0.40004 {frame0+176.505u} {settled})
 rvref vref_source vref 1
 
 * Core node A rises 100 uV/us and X falls 300 uV/us near the end of the sample of frame 3

@@ -85,7 +85,10 @@ once its loop carries about half of its unit current. The sequencer's reset is r
 en, the logic rail's good signal and bias_ok are all high, so ready cannot rise before the bias
 runs. kick is held high while the sequencer is in reset, so the held gates of leg A follow the
 shared bias as it starts. The OTA's bias starts itself in the same way, within about 2.5 us of
-enable at tt, before the bias block raises bias_ok. It is low for the two or three cycles of the reset
+enable at tt, before the bias block raises bias_ok. The OTA runs at four times its current (boost)
+through frames 0 and 1. Boost ends with the hold of frame 1, a cycle before the sample of frame 2,
+because its fall kicks the OTA's bias through the drawn kernel's wiring, and that kick must settle
+before the auto-zero. It is low for the two or three cycles of the reset
 synchroniser after the release, and high again through cycles 0 to 3 of frame 0. bias_ok has
 settled before the release, so the gates are frozen at the settled bias in that gap.
 
@@ -96,7 +99,11 @@ layout/sparo_kernel.py draws from the kit's PCells into build/layout/sparo_kerne
 core units stand in one common-centroid row with dummies at both ends, and C1, C2 and C3 form one
 25 by 25 common-centroid array of unit cells. signoff/sparo_kernel.toml judges its DRC, LVS and
 extraction (capacitance only), and every whole-circuit testbench of signoff/sparo.toml simulates
-its extracted netlist. The OTA's bias nets obias and ocasc have an empty routing track and trunk
+its extracted netlist. Magic writes each unit cell as its own cap_cmim, with the kit's 55 mohm in
+series, and with 625 of them on X the simulated Vref wandered by up to 10 uV from frame to frame.
+`make extract` runs `signoff extract` and layout/merge_units.py, which writes each group of units
+that share both nets as one cap_cmim of the summed area. signoff checks that netlist against the
+schematic and simulates it (doc/failures.rst, Unit capacitors in the extracted netlist). The OTA's bias nets obias and ocasc have an empty routing track and trunk
 column on each side, because the extracted coupling from boost and out onto them moved the OTA's
 current between the auto-zero and the hold end. layout/check_rules.py measures the kit's rules LU.b
 and the wide-line spacing on the drawn GDS. doc/layout.png is made by layout/plot_layout.py.
@@ -120,7 +127,12 @@ the model is within 0.36 mV at the other four. The kernel's frames start every n
 the whole-circuit points do, because the hold end depends on the starting state (doc/failures.rst,
 Kernel hold end set by its starting state).
 tb/drift.py and tb/trim.py compute their codes with the same function, model.codes_from_points,
-from two whole-circuit points.
+from two kernel points at 0 and 70 C with mid codes. A kernel point simulates the drawn kernel with
+the bias, the OTA's bias and the phase generator, driven by sources that repeat the sequencer's
+frames, and reads seven hold ends. At tt and 35 C it read 399.980 mV against 399.935 mV for the
+whole circuit with the same codes, with the same core voltages to 0.1 uV, in about a quarter of the
+time. tb/drift.py then reads the kernel at five temperatures with the computed codes, and at tt
+the model testbench reads the whole circuit at the same five temperatures.
 
 `make records` runs the model testbench and the noise estimate at tt, slow_cold and fast_hot and
 the main testbench at tt, each through `signoff sim` into build/records/, and `make plots` draws
@@ -129,6 +141,19 @@ mismatch samples from the tt model, with the core pair's mismatch estimated from
 of the last signoff run's trim testbench, and `make spectrum` writes the noise spectrum at Vref
 (model/spread.py and model/spectrum.py, each into doc/ as a CSV and a PNG). doc/datasheet.rst is
 the datasheet.
+
+## Testbenches
+
+tb/main.spice wakes the whole circuit and connects the ADC's 1 pF sampler in every permitted frame
+from the first after ready (frames 2, 4 and 6), as it is used. Every hold end at least 30 us after
+a connection is read against the settled value, which is the last hold end of the run, five
+load-free frames after the last connection, and counts only when it moved by at most 50 uV from
+the one before. Wake-up is read against the same value over every hold end that does not follow a
+connection by less than 30 us. tb/wake.spice runs the same body with enable 30 ns before a clock
+edge and without the ADC, and stops six hold ends after enable. The model's whole-circuit points
+read six hold ends, the drift and trim points seven on the kernel, and each gives a figure only
+when its last two lie within 10 uV. The whole-circuit runs cap the transient step at 10 ns, which moved a
+point by 1 uV against 5 ns.
 
 ## Sequencer bench and flow
 
@@ -312,9 +337,9 @@ matplotlib, a Python with KLayout's module (`$PYTHON_EXE`), and
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending.
 
-Draw the kernel and measure the own rules on it:
+Draw the kernel and measure the own rules on it, then extract it for the whole-circuit testbenches:
 
-    make layout layout-rules
+    make layout layout-rules extract
 
 Run the main testbench at the typical corner:
 
