@@ -86,13 +86,7 @@ vsample sample_drive 0 pulse(0 {{vdd}} {sample_start}u 5n 5n 1.995u 16u)
 rsample sample_drive sample 1k
 {hold_source}
 
-xbias vdd 0 en pbias pcasc bias_ok sparo_bias
-xotabias vdd 0 en obias ocasc sparo_otabias
-xphases vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
-xkernel vdd 0 en kick leg_on low obias ocasc pbias pcasc p1 p1e p1eb p2 ph
-+ {selects}
-+ core_a core_b x out vref sparo_kernel
-rvref vref 0 1g
+""" + sparo_points.KERNEL_BLOCKS.replace("{boost}", "low") + """rvref vref 0 1g
 {preset}
 
 .csparam vhalf={{vdd/2}}

@@ -73,6 +73,15 @@ print vref_end vref_step_uv vgs_a vgs_b
 """
 
 
+# Kernel, its bias, the OTA's bias and the phase generator, as the kernel decks instantiate them
+KERNEL_BLOCKS = """xbias vdd 0 en pbias pcasc bias_ok sparo_bias
+xotabias vdd 0 en obias ocasc sparo_otabias
+xphases vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
+xkernel vdd 0 en kick leg_on {boost} obias ocasc pbias pcasc p1 p1e p1eb p2 ph
++ {selects}
++ core_a core_b x out vref sparo_kernel
+"""
+
 KERNEL_DECK = """Sparo kernel point
 .include {header}
 .include {netlist}
@@ -93,13 +102,7 @@ rsample sample_drive sample 1k
 vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 11.995u 16u)
 rhold hold_drive hold 1k
 
-xbias vdd 0 en pbias pcasc bias_ok sparo_bias
-xotabias vdd 0 en obias ocasc sparo_otabias
-xphases vdd 0 sample hold core_on p1 p1b p1e p1eb p2 p2b ph phb leg_on sparo_phases
-xkernel vdd 0 en kick leg_on boost obias ocasc pbias pcasc p1 p1e p1eb p2 ph
-+ {selects}
-+ core_a core_b x out vref sparo_kernel
-
+""" + KERNEL_BLOCKS.replace("{boost}", "boost") + """
 * Start the hold and X near their final values
 .ic v(vref)={vref_preset} v(x)={x_preset}
 .csparam vhalf={{vdd/2}}
