@@ -10,7 +10,7 @@ trimmed capacitor ratios set its temperature coefficient and its value:
    V_{ref} = \frac{C_1}{C_3}(V_{GS,A} - V_{GS,B}) + \frac{C_2}{C_3} V_{GS,A}
 
 The result is held on a 30 pF hold capacitor that the ADC samples. It runs from 1.08 to 1.32 V over
-0 to 70 C, draws about 2.1 uA while it runs and a few nanoamperes in power-down, and wakes in
+0 to 70 C, draws about 2.2 uA while it runs and a few nanoamperes in power-down, and wakes in
 about 40 to 47 us.
 
 Pins
@@ -101,8 +101,9 @@ Frame and ADC connection
      - node A settles, the ADC may connect
 
 The ADC must connect to vref only while the hold loop is open: for 1 us in cycle 15, just after a
-hold end, in every second frame counted from the rising edge of ready. The 1 pF input then takes a
-fixed share (1/31) of the hold charge, and Vref is back within 1 mV at the hold end 31 us later.
+hold end, in every second frame counted from the rising edge of ready (frames 2, 4, 6 and so on).
+The 1 pF input then takes a fixed share (1/31) of the hold charge, and Vref is back within 1 mV at
+the hold end 31 us later, before the next connection.
 
 Power-down and wake-up
 ----------------------
@@ -110,7 +111,8 @@ Power-down and wake-up
 With en low every block is off, vref is left high-impedance and the supply current is 7.3 nA at
 fast_hot. When en rises, the bias block starts itself on any supply ramp and raises bias_ok, and
 the sequencer leaves reset only when en, the logic rail's good signal and bias_ok are all high.
-It runs two boost frames, in which the OTA's current is raised, and then raises ready. Vref is
+It runs two boost frames, in which the OTA's current is raised, ends boost with the hold of frame
+1, and raises ready where frame 2 starts. Vref is
 within 0.5 % of its settled value 40.5 us after enable at tt (43.5 and 46.5 us at slow_cold and
 fast_hot). You should sample Vref only after ready is high.
 
@@ -119,7 +121,8 @@ fast_hot). You should sample Vref only after ready is high.
 .. image:: recovery.png
 
 The wake-up and recovery plots show Vref every microsecond and its hold ends, from the main
-testbench at tt on the extracted kernel (``make records``, signoff sim of tb/main.spice).
+testbench at tt on the extracted kernel (``make records``, signoff sim of tb/main.spice on the tree
+of commit 3283d6a). The ADC connects in frames 2, 4 and 6, each marked in the recovery plot.
 
 Trim
 ----
@@ -130,20 +133,24 @@ set the coarse code of C1 with C2 at mid range, and then the fine code of C2 tha
 remains. The part of Vref's slope that the charge balance leaves out (charge injection, the hold
 loop's share) is taken as the same for every code. C3 is then sized for 400 mV at mid temperature.
 model.codes_from_points does this, and tb/drift.py uses it before reading Vref at five
-temperatures with the new codes.
+temperatures with the new codes. The drift and trim testbenches take their readings from the drawn
+kernel with its bias blocks and phase generator, driven by sources that repeat the sequencer's
+frames. At tt such readings lay 44 to 51 uV above the whole circuit's at the five temperatures of
+the box, with the same codes (CI run of commit 3283d6a).
 
 The model fits each corner from block runs at that corner: the core pair over temperature, the
 OTA's DC gain, and the kernel's frames with the hold loop open and closed. It carries the capacitor
 ratios of the three codes, the residual charge left on X, the OTA's finite gain and the hold loop's
-share. At tt it sits within 1.35 mV of the transistors at five temperatures (row model_agreement,
-against 1.5 mV). The worst point is 17.5 C, where the whole circuit reads 400.43 mV, 1.35 mV above
-the model and about 1.4 mV above a smooth curve through its other four points. At the other four
-temperatures the model is within 0.36 mV.
+share. At tt it sits within 0.34 mV of the transistors at five temperatures (row model_agreement,
+against 1.5 mV, CI run of commit 3283d6a). It reads 0.28 to 0.33 mV above the whole circuit at
+every one of them, so the two curves have almost the same shape, 33.2 ppm/C for the model and
+33.9 ppm/C for the kernel points of the drift testbench.
 
 .. image:: vref_temperature.png
 
 The plot shows the model's Vref against temperature at each corner with that corner's codes, and
-the transistors' at tt (``make records``, signoff sim of the model bench).
+the transistors' at tt (``make records``, signoff sim of the model bench on the tree of commit
+3283d6a).
 
 .. image:: vref_codes.png
 
@@ -159,7 +166,8 @@ at X dominates, and the total of about 310 uVrms misses the stretch limit of 60 
 
 .. image:: noise.png
 
-The bars come from the noise testbench at each corner (``make records``). The spectrum below gives
+The bars come from the noise testbench at each corner (``make records`` on the tree of commit
+3283d6a). The spectrum below gives
 the densities of the three continuous parts at tt, referred to Vref at mid codes, from .noise runs
 of the extracted kernel (``make spectrum``, model/spectrum.py, which writes doc/noise_spectrum.csv).
 The sampled kT/C terms are white and are not in it. Over 10 Hz to 100 kHz the three read 90.5,
@@ -173,7 +181,7 @@ Mismatch
 The model gives the spread over 100 mismatch samples (``make spread``, model/spread.py, which
 writes doc/mismatch_spread.csv). Each sample draws the core pair's offsets at 0 and 70 C from the
 covariance of the ten fixed-seed transistor samples of the trim testbench in the CI run of commit
-da74f07, and every unit capacitor from the kit's MIM mismatch (1 % over the square root of its
+3283d6a, and every unit capacitor from the kit's MIM mismatch (1 % over the square root of its
 area in square micrometres). Each sample is then trimmed from two points at 0 and 70 C, as the trim
 procedure does. Ten samples fix the covariance only roughly, the residual charge and hold share
 are taken from tt for every sample, and the drift after trim is the model's.
@@ -184,13 +192,13 @@ are taken from tt for every sample, and the drift after trim is the model's.
    * - Figure
      - Value
    * - untrimmed Vref at 35 C, mid codes
-     - 398.6 mV mean, 14.1 mV sigma, 363.9 to 431.8 mV
+     - 400.4 mV mean, 14.4 mV sigma, 369.5 to 432.6 mV
    * - least trim margin
-     - 1.39 LSB (none below 0.5 LSB)
+     - 1.68 LSB (none below 0.5 LSB)
    * - trimmed Vref at 35 C
-     - 398.2 to 401.4 mV
+     - 399.0 to 402.4 mV
    * - drift after trim
-     - 27.1 ppm/C mean, 38.3 ppm/C greatest (none above 60)
+     - 29.0 ppm/C mean, 36.4 ppm/C greatest (none above 60)
 
 .. image:: mismatch_spread.png
 
@@ -198,10 +206,10 @@ Characteristics
 ---------------
 
 Every figure in the table comes from the values.csv of one CI run, ``.ci/run`` on a fresh clone
-of commit da74f07 with an empty HOME, made into the table by doc/results_table.py. The
-whole-circuit testbenches simulate the extracted kernel with the other blocks as schematics, and
-the block testbenches simulate schematics. A blank cell is a corner at which the row is not judged
-or, for drift and settle_drift, a row that gave no figure.
+of commit 3283d6a with an empty HOME, made into the table by doc/results_table.py (``--rst``). The
+whole-circuit testbenches simulate the extracted kernel with the other blocks as schematics, the
+drift and trim testbenches the extracted kernel with its bias blocks and phase generator, and the
+block testbenches simulate schematics. A blank cell is a corner at which the row is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -216,16 +224,16 @@ or, for drift and settle_drift, a row that gave no figure.
    * - vref_typical
      - at least 392, at most 408
      - mV
-     - 399.4
+     - 399.1
      -
      -
      - extracted kernel, other blocks schematic
    * - vref_corners
      - at least 360, at most 440
      - mV
-     - 399.4
-     - 405
-     - 383.4
+     - 399.1
+     - 404.2
+     - 383.2
      - extracted kernel, other blocks schematic
    * - wakeup
      - at most 50
@@ -237,14 +245,14 @@ or, for drift and settle_drift, a row that gave no figure.
    * - recovery
      - at most 1
      - mV
-     - 0.1851
-     - 0.3562
-     - 0.0528
+     - 0.1828
+     - 0.3611
+     - 0.0574
      - extracted kernel, other blocks schematic
    * - active_current
      - at most 2.5
      - uA
-     - 2.132
+     - 2.171
      -
      -
      - extracted kernel, other blocks schematic
@@ -258,35 +266,35 @@ or, for drift and settle_drift, a row that gave no figure.
    * - line_regulation
      - at most 1
      - %/V
-     - 0.2222
-     - 0.402
-     - 0.1141
+     - 0.162
+     - 0.3853
+     - 0.09488
      - extracted kernel, other blocks schematic
    * - drift
      - at most 60
      - ppm/C
-     -
-     -
-     -
-     - no figure, see signoff/pending
+     - 33.86
+     - 50.9
+     - 33.72
+     - extracted kernel with its bias blocks and phase generator, frames from sources
    * - drift_stretch
      - at most 30 (stretch)
      - ppm/C
-     -
-     -
-     -
-     - no figure
+     - 33.86
+     - 50.9
+     - 33.72
+     - extracted kernel with its bias blocks and phase generator, frames from sources
    * - trim_range
      - at least 0.5
      - LSB
-     - 1.746 (worst of 10)
+     - 1.496 (worst of 10)
      -
      -
-     - extracted kernel, other blocks schematic
+     - extracted kernel with its bias blocks and phase generator, frames from sources
    * - model_agreement
      - at most 1.5
      - mV
-     - 1.347
+     - 0.3344
      -
      -
      - model against the extracted kernel, other blocks schematic
@@ -342,14 +350,14 @@ or, for drift and settle_drift, a row that gave no figure.
    * - flow_setup_slack
      - at least 0
      - ns
-     - 19.63
+     - 19.64
      -
      -
      - routed sequencer of the stock flow
    * - flow_hold_slack
      - at least 0
      - ns
-     - 0.1058
+     - 0.1031
      -
      -
      - routed sequencer of the stock flow
@@ -363,37 +371,37 @@ or, for drift and settle_drift, a row that gave no figure.
    * - ready_error
      - at most 0.5
      - %
-     - 0.1642
-     - 0.1987
-     - 0.08247
+     - 0.01494
+     - 0.04872
+     - 0.02096
      - extracted kernel, other blocks schematic
    * - reset_order
      - at least 0
      - ns
-     - 6537
-     - 9627
-     - 12727
+     - 6542
+     - 9629
+     - 12672
      - extracted kernel, other blocks schematic
    * - adc_capture
      - at most 0.25
      - %
-     - 0.02313
-     - 0.01659
-     - 0.02996
+     - 0.02073
+     - 0.01441
+     - 0.02733
      - extracted kernel, other blocks schematic
    * - p1_settling_a
      - at most 20
      - uV
-     - 0.4
-     - 0.2
+     - 0.3
+     - 0.3
      - 0.8
      - extracted kernel, other blocks schematic
    * - p1_settling_x
      - at most 20
      - uV
-     - 0.1
-     - 2.8
-     - 1.4
+     - 0.2
+     - 2.7
+     - 1.5
      - extracted kernel, other blocks schematic
    * - ota_gain_vx
      - at least 60
@@ -454,9 +462,9 @@ or, for drift and settle_drift, a row that gave no figure.
    * - powerup_ready_error
      - at most 0.5
      - %
-     - 0.1732
-     - 0.2088
-     - 0.08578
+     - 0.02538
+     - 0.05963
+     - 0.01657
      - extracted kernel, other blocks schematic
    * - ota_bias_startup
      - at most 10
@@ -503,72 +511,72 @@ or, for drift and settle_drift, a row that gave no figure.
    * - settle_main
      - at most 50
      - uV
-     - 3
-     - 3
-     - 0.9
+     - 2.1
+     - 7.4
+     - 0.1
      - extracted kernel, other blocks schematic
    * - settle_wake
      - at most 50
      - uV
-     - 3.6
-     - 7.9
-     - 2.5
+     - 3.3
+     - 7
+     - 2
      - extracted kernel, other blocks schematic
    * - settle_powerup
      - at most 100
      - uV
-     - 5.9
-     - 0.4
+     - 1.4
      - 0.1
+     - 0.7
      - extracted kernel, other blocks schematic
    * - settle_line_low
      - at most 50
      - uV
-     - 1.8
-     - 3.1
-     - 0.1
+     - 11.2
+     - 31.2
+     - 6.5
      - extracted kernel, other blocks schematic
    * - settle_line_high
      - at most 50
      - uV
-     - 1.5
-     - 5.9
-     - 0.9
+     - 15.9
+     - 13.4
+     - 2.8
      - extracted kernel, other blocks schematic
    * - settle_drift
      - at most 10
      - uV
-     -
-     -
-     -
-     - no figure, see signoff/pending
+     - 4.3
+     - 6.7
+     - 3
+     - extracted kernel with its bias blocks and phase generator, frames from sources
    * - settle_trim
      - at most 10
      - uV
-     - 3.1 (worst of 10)
+     - 5.7 (worst of 10)
      -
      -
-     - extracted kernel, other blocks schematic
+     - extracted kernel with its bias blocks and phase generator, frames from sources
 
 The flow's power report for the sequencer at tt and 1 MHz, with the typical Liberty and activity
 from 64 cycles of the routed netlist after ready in Icarus, is 0.84 uW (0.70 uA at 1.2 V). The
 clock tree takes 0.27 uW of it. The gate-level netlist without a clock tree, simulated as
-transistors in tb/active.py, draws 0.229 uA at tt beside 1.903 uA for the analog blocks (signoff
-sim of the active testbench, ``make records``). The Liberty figure is three times the transistor
-figure, and with it in place of the gate-level one the active current would read 2.60 uA, above
-the specification's 2.5 uA. The difference between the two views has not been traced.
+transistors in tb/active.py, draws 0.239 uA at tt beside 1.932 uA for the analog blocks, which now
+include the charge of the sequencer's clock pins (CI run of commit 3283d6a). The Liberty figure is
+three times the transistor figure, and with it in place of the gate-level one the active current
+would read 2.63 uA, above the specification's 2.5 uA. The difference between the two views has not
+been traced.
 
 Unmet and not run
 -----------------
 
-- drift and settle_drift: the CI run of commit da74f07 gave no figure, because the point at
-  slow_cold and 35 C stepped by 10.3 uV between its last two hold ends against 10 uV. Vref still
-  creeps there by 6 to 10 uV a frame on the extracted kernel. The testbench printed 56.7 and
-  46.2 ppm/C at tt and fast_hot in the same run.
 - noise (stretch): about 310 uVrms against 60 uVrms.
-- drift_stretch (stretch): no figure, see drift.
-- The CI run took 4502 s against the plan's 30 minutes.
+- drift_stretch (stretch): 33.9, 50.9 and 33.7 ppm/C at tt, slow_cold and fast_hot against
+  30 ppm/C.
+- At the crossing slow_hot (ss, 70 C, 1.08 V), outside CI, wake-up reads 59.5 us and
+  p1_settling_a 28.3 uV, both missed (README, section Hot corners at the low supply).
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
   cannot meet. Density and fill are left to the chip.
 - The mismatch spread comes from the model only. No 100-sample transistor run was made.
-- The crossings of the corners were run once on the schematic (README, section Crossing corners).
+- The block testbenches were run at the crossings of the corners once on the schematic, and the
+  main testbench at the three hot corners at 1.08 V on the extracted kernel (README).

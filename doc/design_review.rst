@@ -301,10 +301,8 @@ The hand calculations use the following values:
      - line regulation margin on the extracted core unknown
      - On the layout, route p1e and p1eb symmetrically to X, and keep p1, p2 and ph off X behind
        vss. Check the null again on the extracted kernel.
-     - row line_regulation on the schematic. On the extracted kernel tb/line.spice gave 0.110,
-       0.278 and 0.123 %/V at tt, slow_cold and fast_hot (signoff sim runs of commit 2e36bd5), but
-       the whole-circuit testbenches do not judge it there yet (extracted_benches in
-       signoff/pending)
+     - row line_regulation, on the extracted kernel in every whole-circuit testbench since commit
+       06c5cfe
    * - 23
      - The hold ends at cycle 14, so Vref is read before leg A turns on. hold and core_on change
        on the same clock edge. ph falls four LV stages after it (two pin buffers, the NAND and its
@@ -352,8 +350,10 @@ The hand calculations use the following values:
        the OTA's bias a PTAT share so that its gm holds over temperature. More OTA current
        alone does not fit, because about 1.9 uA in the OTA brings the total near 2.8 uA against
        the 2.5 uA limit.
-     - confirmed on the schematic: 1.50 mV at ss, 70 C and 1.08 V (corner slow_hot, README).
-       Open, listed in signoff/pending (crossing_slow_hot)
+     - confirmed on the schematic: 1.50 mV at ss, 70 C and 1.08 V (corner slow_hot, README). The
+       OTA's own bias (finding 33) brought it to 0.359 mV at slow_hot on the extracted kernel with
+       the ADC in every permitted frame (README, Hot corners at the low supply). Wake-up and
+       p1_settling_a are missed there, listed in signoff/pending (slow_hot_wakeup_settling)
    * - 26
      - Every off code bit's bottom plate tied to vss. Each bit now has one thin-oxide device at
        VGS = 0 from its capacitor's common node to vss. For a bit that is on, it is the tie,
@@ -433,8 +433,8 @@ The hand calculations use the following values:
        reads every hold end at least 30 us after a connection against the settled value, and
        runs five load-free frames after the last load for that value, which must show a step of
        at most 50 uV
-     - rows recovery and settle_main at the three corners. The crossings are run by
-       signoff/crossings.toml outside CI.
+     - rows recovery and settle_main at the three corners, and the main testbench at slow_hot,
+       typical_hot_low and fast_hot_low (signoff/crossings.toml, outside CI, README)
    * - 33
      - The bias sets its unit current where an LV stack in saturation, gated by a subthreshold
        HV diode, carries it, so the current follows VGS_hv - Vth_lv. The kit draws the LV and HV
@@ -446,8 +446,10 @@ The hand calculations use the following values:
      - the OTA takes its gm from a bias of its own, a beta multiplier on rppd with its own
        start-up (commit 06c5cfe). The core keeps the shared bias, whose spread the value trim
        covers.
-     - row ota_gm at the three corners. The skews are not yet run by any script, and stand in
-       signoff/pending.
+     - row ota_gm at the three corners, and tb/skews.py (``make skews``, outside CI, README)
+       at the four one-family skews and the two opposite ones. p1_settling_a and p1_settling_x
+       are missed at 70 C at two one-family skews, listed in signoff/pending
+       (skews_p1_settling).
    * - 34
      - The hold loop's speed followed the bias unit, which falls about 0.85 %/K, and the OTA's
        held bias converged by only about half its error each frame. At ss, 70 C and 1.08 V the
@@ -456,7 +458,8 @@ The hand calculations use the following values:
        settling in fewer than twelve hold ends
      - the OTA's own bias (finding 33) needs no hold. Boost now ends with the hold of frame 1,
        and the drawn kernel's unit capacitors are merged before simulation (doc/failures.rst).
-       Every point deck settles within 5 uV by its sixth hold end in the runs there.
+       The whole-circuit points then settled within 5 uV by their sixth hold end, and the kernel
+       points within 10 uV by their seventh.
      - rows ota_gm, recovery, settle_drift and settle_trim
    * - 35
      - CI took 4423 s on 8 cores at commit ebc8282, and the drift and trim points took about 330

@@ -497,9 +497,13 @@ whole-circuit points start every node from zero. Started from zero, the kernel d
 transfer ends 10.7 mV higher (408.8 against 398.2 mV), while X returns to its auto-zero level
 within 30 uV in both, so the charge on X changes during the hold in one run and not in the other.
 Tighter tolerances (reltol 1e-5) moved neither result, and a 10 ns step limit moved them by about
-1 mV. The node that remembers the start has not been found, and it may be the same one that lets
-Vref creep at slow_cold (see the entry above). The model's kernel decks start from zero, as the
-whole-circuit benches do, and the finding stays open for the hold-loop issue.
+1 mV. The node that remembers the start has not been found. The model's kernel decks start from
+zero, as the whole-circuit benches do. The creep at slow_cold turned out to be the wander of the
+unmerged netlist (see Unit capacitors in the extracted netlist). On the merged netlist most of the
+start-state dependence is gone but not all of it. Two runs of the kernel point deck of
+tb/sparo_points.py at tt and 0 C with codes 4, 4 and 31, on the tree of commit 3283d6a, settled
+at 401.542 mV from the powered-down operating point and at 401.338 mV from zero, each within
+1.1 uV over its last frame, with VGS_A 5.8 uV apart. The remembering node is still not found.
 
 Model core sweep
 ----------------
@@ -544,5 +548,6 @@ showed no such step. Boost then fell at the clock edge that starts the sample of
 extraction couples boost to obias by 2.1 fF, so the OTA's current was still moving through the
 auto-zero. The sequencer now ends boost with the hold of frame 1, a cycle before that sample. With
 the unit capacitors merged the hold ends of frames 1 to 4 then read 400.348, 399.880, 399.915 and
-399.929 mV, and every point settles within 5 uV by its sixth hold end, where it needed eight
-before.
+399.929 mV, and the whole-circuit points at tt, slow_cold, fast_hot and tt at 0 C settled within
+5 uV by their sixth hold end, where they needed eight before. The kernel points, whose boost comes
+from a source, still step the hold end of frame 2 by about 0.25 mV at slow_cold and read seven.

@@ -115,8 +115,11 @@ def wakeup_plot(records, out):
 
 def recovery_plot(records, out):
     _, _, _, _, connects = main_run(records)
-    trace_plot(records, out, "recovery.png", (connects[0] - 20e3, connects[0] + 50e3), connects[0],
-               [(connects[0], "red", "ADC connects")], "Time from the ADC's first connection (us)")
+    start, stop = connects[0] - 20e3, connects[0] + 80e3
+    markers = [(time, "red", "ADC connects" if index == 0 else None)
+               for index, time in enumerate(connects) if start <= time <= stop]
+    trace_plot(records, out, "recovery.png", (start, stop), connects[0], markers,
+               "Time from the ADC's first connection (us)")
 
 
 def codes_plot(records, out):

@@ -11,7 +11,10 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # Benches that simulate the drawn kernel from its extracted netlist, beside the schematics of the
 # other blocks, which signoff's values.csv names "schematic" as a whole
-KERNEL_BENCHES = {"main", "wake", "powerup", "line", "pd", "active", "drift", "trim", "noise"}
+KERNEL_BENCHES = {"main", "wake", "powerup", "line", "pd", "active", "noise"}
+
+# Benches whose points simulate the extracted kernel with its bias and phase generator alone
+KERNEL_POINT_BENCHES = {"drift", "trim"}
 
 # Sources of the benches that simulate no netlist of their own, or the model
 OTHER_SOURCES = {"model": "model against the extracted kernel, other blocks schematic", "seq": "RTL in Icarus",
@@ -43,11 +46,18 @@ def figure_text(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
+def rst_row(fields):
+    """Return one row of a list-table, an empty field as a bare dash."""
+    lines = [f"   * - {fields[0]}"] + [f"     - {field}".rstrip() for field in fields[1:]]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=pathlib.Path, help="values.csv of a signoff run")
     parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/sparo.toml"))
     parser.add_argument("--pending", type=pathlib.Path, default=pathlib.Path("signoff/pending"))
+    parser.add_argument("--rst", action="store_true", help="write a reStructuredText list-table")
     arguments = parser.parse_args()
 
     # Read the figures of the run
@@ -72,8 +82,13 @@ def main():
             pending.add(key.split(":")[2])
 
     # Write the table
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |")
-    print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " | --- |")
+    header = ["Row", "Limit", "Unit", *CORNERS, "Source"]
+    if arguments.rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+        print(rst_row(header))
+    else:
+        print("| " + " | ".join(header) + " |")
+        print("| " + " | ".join("---" for _ in header) + " |")
     for row in rows_of(arguments.config):
         name = row["name"]
         cells = []
@@ -91,9 +106,12 @@ def main():
             source = OTHER_SOURCES[bench]
         elif bench in KERNEL_BENCHES and sources.get(name) == {"schematic"}:
             source = "extracted kernel, other blocks schematic"
+        elif bench in KERNEL_POINT_BENCHES and sources.get(name) == {"schematic"}:
+            source = "extracted kernel with its bias blocks and phase generator, frames from sources"
         else:
             source = ", ".join(sorted(sources.get(name, {"no figure"})))
-        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+        fields = [name, limit_text(row), row.get("unit", ""), *cells, source]
+        print(rst_row(fields) if arguments.rst else "| " + " | ".join(fields) + " |")
 
 
 if __name__ == "__main__":

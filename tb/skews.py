@@ -67,9 +67,10 @@ def absolute(text):
 
 
 def block_deck(bench, header):
-    """Return a block testbench behind the header."""
+    """Return a block testbench behind the header, without the model libraries of its own."""
     lines = (ROOT / "tb" / f"{bench}.spice").read_text().splitlines()
-    return f"{lines[0]}\n.include {header}\n" + absolute("\n".join(lines[1:])) + "\n"
+    body = [line for line in lines[1:] if not line.lower().startswith(".lib")]
+    return f"{lines[0]}\n.include {header}\n" + absolute("\n".join(body)) + "\n"
 
 
 def main_deck(header, folder):
@@ -133,6 +134,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/skews")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--report", action="store_true", help="read the logs of an earlier run only")
+    parser.add_argument("--benches", default="main,bias,ota", help="the testbenches to run, by name")
     arguments = parser.parse_args()
     if not KERNEL.is_file():
         sys.exit(f"skews: no merged kernel netlist at {KERNEL} (run make extract)")
@@ -142,12 +145,12 @@ def main():
     # Write every deck
     cases = [(lv, hv, temp) for lv, hv in ONE_FAMILY + OPPOSITE for temp in TEMPS]
     runs = []
-    for lv, hv, temp in cases:
+    for lv, hv, temp in ([] if arguments.report else cases):
         case = arguments.out / f"lv_{lv}_hv_{hv}_{temp:g}C"
         case.mkdir(parents=True, exist_ok=True)
         header = case / "header.spice"
         header.write_text(HEADER.format(lv=lv, hv=hv, temp=temp, models=MODELS))
-        for bench in ("main", "bias", "ota"):
+        for bench in arguments.benches.split(","):
             folder = case / bench
             folder.mkdir(exist_ok=True)
             deck = main_deck(header, folder) if bench == "main" else block_deck(bench, header)
@@ -157,6 +160,15 @@ def main():
     # Run the main testbenches first, since they take longest
     runs.sort(key=lambda folder: folder.name != "main")
     exits = run_all(runs, arguments.jobs)
+
+    # Take the testbenches not run now from the logs of an earlier run
+    for lv, hv, temp in cases:
+        for bench in ("main", "bias", "ota"):
+            folder = arguments.out / f"lv_{lv}_hv_{hv}_{temp:g}C" / bench
+            if folder not in exits:
+                if not (folder / "deck.log").is_file():
+                    sys.exit(f"skews: no log of an earlier run in {folder}")
+                exits[folder] = 0
 
     # Collect and judge
     names = list(LIMITS) + PRINTED
@@ -180,9 +192,13 @@ def main():
                 failures.append(f"{case.name}: {name} = {figures[name]:.4g} missed")
             rows.append((f"LV {lv}, HV {hv}", f"{temp:g}", name, figures[name], verdict if one_family else "printed"))
 
-    # Write the table
-    table = ["| Skew | Temp (C) | Figure | Value | Verdict |", "| --- | --- | --- | --- | --- |"]
-    table += [f"| {skew} | {temp} | {name} | {value:.4g} | {verdict} |" for skew, temp, name, value, verdict in rows]
+    # Write the table, a case to a row, with a missed figure marked
+    table = ["| Skew | Temp (C) | " + " | ".join(names) + " |", "| --- | --- | " + " | ".join("---" for _ in names) + " |"]
+    cells = {}
+    for skew, temp, name, value, verdict in rows:
+        cells.setdefault((skew, temp), {})[name] = f"{value:.4g}" + (" missed" if verdict == "missed" else "")
+    for (skew, temp), figures in cells.items():
+        table.append(f"| {skew} | {temp} | " + " | ".join(figures.get(name, "no figure") for name in names) + " |")
     (arguments.out / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
     if failures:

@@ -121,18 +121,18 @@ from those runs, and takes the hold loop's share from the closed-loop frames. It
 corner's trim codes from two of its own points at 0 and 70 C. At tt the testbench also reads the
 whole circuit at five temperatures with those codes and prints the worst difference as
 model.vref_error_mv. Every figure whose name starts with model_ comes from the model. In the
-CI run of commit da74f07 it read 1.347 mV at tt against 1.5 mV. The worst point is 17.5 C,
-where the whole circuit reads about 1.4 mV above a smooth curve through its other four points, and
-the model is within 0.36 mV at the other four. The kernel's frames start every node from zero, as
-the whole-circuit points do, because the hold end depends on the starting state (doc/failures.rst,
-Kernel hold end set by its starting state).
+CI run of commit 3283d6a it read 0.334 mV at tt against 1.5 mV, with the model 0.28 to 0.33 mV
+above the whole circuit at each of the five temperatures. The kernel's frames start every node
+from zero, as the whole-circuit points do, because the hold end depended on the starting state on
+the unmerged netlist (doc/failures.rst, Kernel hold end set by its starting state).
+
 tb/drift.py and tb/trim.py compute their codes with the same function, model.codes_from_points,
 from two kernel points at 0 and 70 C with mid codes. A kernel point simulates the drawn kernel with
 the bias, the OTA's bias and the phase generator, driven by sources that repeat the sequencer's
-frames, and reads seven hold ends. At tt and 35 C it read 399.980 mV against 399.935 mV for the
-whole circuit with the same codes, with the same core voltages to 0.1 uV, in about a quarter of the
-time. tb/drift.py then reads the kernel at five temperatures with the computed codes, and at tt
-the model testbench reads the whole circuit at the same five temperatures.
+frames, and reads seven hold ends. It takes about a quarter of the time of a whole-circuit point.
+tb/drift.py then reads the kernel at five temperatures with the computed codes, and at tt the
+model testbench reads the whole circuit at the same five temperatures with the same codes. In the
+CI run of commit 3283d6a the kernel points read 44 to 51 uV above the whole circuit there.
 
 `make records` runs the model testbench and the noise estimate at tt, slow_cold and fast_hot and
 the main testbench at tt, each through `signoff sim` into build/records/, and `make plots` draws
@@ -174,26 +174,21 @@ fill-coverage errors with them). Density and fill are left to the chip.
 ## Results
 
 Every figure in the first table comes from one run of `signoff run signoff/sparo.toml` inside
-`.ci/run` on a fresh clone of commit da74f07 with an empty HOME. The whole-circuit testbenches
-simulate the drawn kernel from its extracted netlist and the other blocks from their schematics,
-the block testbenches simulate schematics, and model_agreement sets the model against the whole
-circuit on the extracted kernel. Its verdict was SIGNOFF OPEN, with drift and settle_drift open:
-the drift testbench at slow_cold stopped on one point (35 C) whose last two hold ends differed by
-10.3 uV against 10, so drift, drift_stretch and settle_drift have no figure from that run. The run
-took 4502 s of wall time on 8 cores (4446 s for commit ca23a75 before the model, the sequencer's
-bench and the flow), against a budget of 30 minutes that is not met. All three planted faults of
-signoff/sparo.toml were caught. The table is made from that run's values.csv by
+`.ci/run` on a fresh clone of commit 3283d6a with an empty HOME. Its verdict was SIGNOFF PASS, and
+the run took 1638 s of wall time on 8 cores, against the plan's 30 minutes (4502 s for commit
+da74f07). All three planted faults of signoff/sparo.toml were caught. The whole-circuit testbenches
+simulate the drawn kernel from its extracted netlist, with its unit capacitors merged, and the other
+blocks from their schematics. The drift and trim testbenches read the extracted kernel with its bias
+blocks and phase generator, the block testbenches simulate schematics, and model_agreement sets the
+model against the whole circuit. The table is made from that run's values.csv by
 doc/results_table.py. trim_range gives the worst of ten mismatch samples at tt. Rows below
-phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner. A
-row that misses its limit at any corner is listed in signoff/pending with its cause.
+phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner.
 
-On the extracted kernel Vref still creeps by 6 to 10 uV a frame at slow_cold and 35 C, so drift
-and settle_drift stand in signoff/pending. In the same CI run the drift testbench printed 56.7 and
-46.2 ppm/C at tt and fast_hot before it failed as a whole on the slow_cold point. Its codes at
-each corner were those that the model computed from its own block runs (2, 3, 24 at tt; 5, 4, 36
-at slow_cold; 2, 4, 21 at fast_hot). The model's Vref with the tt codes gives 24.8 ppm/C, and the
-difference comes from the whole circuit's point at 17.5 C, which sits about 1.4 mV above a smooth
-curve through the other four.
+The drift testbench computed codes 4, 4 and 31 at tt, 3, 3 and 28 at slow_cold and 3, 4 and 23 at
+fast_hot. In the run of commit da74f07, on the unmerged netlist, they were 2, 3 and 24 at tt. The
+readings with mid codes at 0 and 70 C went from 397.89 and 398.71 mV there to 398.91 and
+398.19 mV here, so the slope that sets the PTAT code changed sign. The stretch rows noise and
+drift_stretch are missed and stand in signoff/pending.
 
 The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
 LVS and its row vx_margin on the extracted netlist: 216.2, 210.4 and 229.0 mV at tt, slow_cold
@@ -201,17 +196,17 @@ and fast_hot in the same run).
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| vref_typical | at least 392, at most 408 | mV | 399.4 |  |  | extracted kernel, other blocks schematic |
-| vref_corners | at least 360, at most 440 | mV | 399.4 | 405 | 383.4 | extracted kernel, other blocks schematic |
+| vref_typical | at least 392, at most 408 | mV | 399.1 |  |  | extracted kernel, other blocks schematic |
+| vref_corners | at least 360, at most 440 | mV | 399.1 | 404.2 | 383.2 | extracted kernel, other blocks schematic |
 | wakeup | at most 50 | us | 40.51 | 43.51 | 46.51 | extracted kernel, other blocks schematic |
-| recovery | at most 1 | mV | 0.1851 | 0.3562 | 0.0528 | extracted kernel, other blocks schematic |
-| active_current | at most 2.5 | uA | 2.132 |  |  | extracted kernel, other blocks schematic |
+| recovery | at most 1 | mV | 0.1828 | 0.3611 | 0.0574 | extracted kernel, other blocks schematic |
+| active_current | at most 2.5 | uA | 2.171 |  |  | extracted kernel, other blocks schematic |
 | powerdown_current | at most 50 | nA |  |  | 7.333 | extracted kernel, other blocks schematic |
-| line_regulation | at most 1 | %/V | 0.2222 | 0.402 | 0.1141 | extracted kernel, other blocks schematic |
-| drift | at most 60 | ppm/C |  |  |  | no figure, see signoff/pending |
-| drift_stretch | at most 30 (stretch) | ppm/C |  |  |  | no figure |
-| trim_range | at least 0.5 | LSB | 1.746 (worst of 10) |  |  | extracted kernel, other blocks schematic |
-| model_agreement | at most 1.5 | mV | 1.347 |  |  | model against the extracted kernel, other blocks schematic |
+| line_regulation | at most 1 | %/V | 0.162 | 0.3853 | 0.09488 | extracted kernel, other blocks schematic |
+| drift | at most 60 | ppm/C | 33.86 | 50.9 | 33.72 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| drift_stretch | at most 30 (stretch) | ppm/C | 33.86 | 50.9 | 33.72 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| trim_range | at least 0.5 | LSB | 1.496 (worst of 10) |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
+| model_agreement | at most 1.5 | mV | 0.3344 |  |  | model against the extracted kernel, other blocks schematic |
 | noise | at most 60 (stretch) | uVrms | 310 | 292.3 | 341.9 | extracted kernel, other blocks schematic |
 | ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 89.76 | schematic |
 | ota_phase_margin_boost | at least 60 | deg | 89.84 | 92.33 | 86.99 | schematic |
@@ -219,14 +214,14 @@ and fast_hot in the same run).
 | sequencer_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
 | sequencer_unknown | at most 0 |  | 0 |  |  | RTL in Icarus |
 | flow_violations | at most 0 |  | 0 |  |  | routed sequencer of the stock flow |
-| flow_setup_slack | at least 0 | ns | 19.63 |  |  | routed sequencer of the stock flow |
-| flow_hold_slack | at least 0 | ns | 0.1058 |  |  | routed sequencer of the stock flow |
+| flow_setup_slack | at least 0 | ns | 19.64 |  |  | routed sequencer of the stock flow |
+| flow_hold_slack | at least 0 | ns | 0.1031 |  |  | routed sequencer of the stock flow |
 | cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
-| ready_error | at most 0.5 | % | 0.1642 | 0.1987 | 0.08247 | extracted kernel, other blocks schematic |
-| reset_order | at least 0 | ns | 6537 | 9627 | 12727 | extracted kernel, other blocks schematic |
-| adc_capture | at most 0.25 | % | 0.02313 | 0.01659 | 0.02996 | extracted kernel, other blocks schematic |
-| p1_settling_a | at most 20 | uV | 0.4 | 0.2 | 0.8 | extracted kernel, other blocks schematic |
-| p1_settling_x | at most 20 | uV | 0.1 | 2.8 | 1.4 | extracted kernel, other blocks schematic |
+| ready_error | at most 0.5 | % | 0.01494 | 0.04872 | 0.02096 | extracted kernel, other blocks schematic |
+| reset_order | at least 0 | ns | 6542 | 9629 | 12672 | extracted kernel, other blocks schematic |
+| adc_capture | at most 0.25 | % | 0.02073 | 0.01441 | 0.02733 | extracted kernel, other blocks schematic |
+| p1_settling_a | at most 20 | uV | 0.3 | 0.3 | 0.8 | extracted kernel, other blocks schematic |
+| p1_settling_x | at most 20 | uV | 0.2 | 2.7 | 1.5 | extracted kernel, other blocks schematic |
 | ota_gain_vx | at least 60 | dB | 75.94 | 79.91 | 66.57 | schematic |
 | ota_gain_vref | at least 60 | dB | 76.09 | 79.88 | 67.43 | schematic |
 | ota_headroom | at least 50 | mV | 155.4 | 168.9 | 117.3 | schematic |
@@ -235,20 +230,20 @@ and fast_hot in the same run).
 | phase_gap_ph_p2 | at least 0 | ns | 1013 | 1017 | 1012 | schematic |
 | phase_gap_p2_p1 | at least 0 | ns | 14.2 | 18.14 | 12.84 | schematic |
 | wakeup_early | at most 50 | us | 40.04 | 43.04 | 46.04 | extracted kernel, other blocks schematic |
-| powerup_ready_error | at most 0.5 | % | 0.1732 | 0.2088 | 0.08578 | extracted kernel, other blocks schematic |
+| powerup_ready_error | at most 0.5 | % | 0.02538 | 0.05963 | 0.01657 | extracted kernel, other blocks schematic |
 | ota_bias_startup | at most 10 | us | 2.493 | 3.435 | 2.045 | schematic |
 | ota_gm | at least 0.8, at most 1.25 |  | 0.9981 | 0.9245 | 1.178 | schematic |
 | bias_current_tt | at least 110, at most 140 | nA | 123.5 |  |  | schematic |
 | bias_current_slow | at least 92.6 | nA |  | 124.5 |  | schematic |
 | bias_current_fast | at most 246.8 | nA |  |  | 104 | schematic |
 | core_vgs_b | at least 148 | mV |  |  | 159.1 | schematic |
-| settle_main | at most 50 | uV | 3 | 3 | 0.9 | extracted kernel, other blocks schematic |
-| settle_wake | at most 50 | uV | 3.6 | 7.9 | 2.5 | extracted kernel, other blocks schematic |
-| settle_powerup | at most 100 | uV | 5.9 | 0.4 | 0.1 | extracted kernel, other blocks schematic |
-| settle_line_low | at most 50 | uV | 1.8 | 3.1 | 0.1 | extracted kernel, other blocks schematic |
-| settle_line_high | at most 50 | uV | 1.5 | 5.9 | 0.9 | extracted kernel, other blocks schematic |
-| settle_drift | at most 10 | uV |  |  |  | no figure, see signoff/pending |
-| settle_trim | at most 10 | uV | 3.1 (worst of 10) |  |  | extracted kernel, other blocks schematic |
+| settle_main | at most 50 | uV | 2.1 | 7.4 | 0.1 | extracted kernel, other blocks schematic |
+| settle_wake | at most 50 | uV | 3.3 | 7 | 2 | extracted kernel, other blocks schematic |
+| settle_powerup | at most 100 | uV | 1.4 | 0.1 | 0.7 | extracted kernel, other blocks schematic |
+| settle_line_low | at most 50 | uV | 11.2 | 31.2 | 6.5 | extracted kernel, other blocks schematic |
+| settle_line_high | at most 50 | uV | 15.9 | 13.4 | 2.8 | extracted kernel, other blocks schematic |
+| settle_drift | at most 10 | uV | 4.3 | 6.7 | 3 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| settle_trim | at most 10 | uV | 5.7 (worst of 10) |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
 
 ## Crossing corners
 
@@ -299,16 +294,67 @@ covers it, but at slow_cold_high bias_ok now rises 0.69 us after the unit curren
 10 % band (bias_ok_delay_us), and 0.26 us after it on the supply ramp (ramp_ok_delay_us), where
 it rose before the band on commit 9f22392, when the OTA's held bias still loaded pbias.
 
-### Slow devices at 70 C
+### Hot corners at the low supply
 
-The corner slow_hot of signoff/crossings.toml is ss at 70 C and 1.08 V with the passives of
-slow_cold, where the shared bias current is lowest (0.54 of typical). The hold loop's speed no
-longer follows it, because the OTA's gm comes from its own bias. tb/main.spice there on the
-schematic (`signoff sim signoff/crossings.toml main --corner slow_hot --schematic`, on the tree of
-commit 70ea040) met every row: recovery 0.263 mV against at most 1 mV, wake-up 43.5 us, Vref
-settled at 408.03 mV with a step of 2.4 uV. On commit 2e36bd5, with the OTA's held bias, recovery
-had read 1.50 mV there. The same corner was not run on the extracted kernel. vref_typical is
-printed as missed in that run only because `--corner` judges a tt row at slow_hot.
+signoff/crossings.toml also holds three corners at 70 C and 1.08 V: slow_hot (ss, with the
+passives of slow_cold), typical_hot_low (tt, typical passives) and fast_hot_low (ff). The unit
+current is lowest at slow_hot, about 0.54 of typical. The main testbench ran once at each, on the
+extracted kernel, with `signoff sim signoff/crossings.toml main --corner slow_hot` and so on, on the
+tree of commit aeaf32f. CI does not run them.
+
+| Row | Limit | Unit | slow_hot | typical_hot_low | fast_hot_low |
+| --- | --- | --- | --- | --- | --- |
+| vref_corners | at least 360, at most 440 | mV | 404.38 met | 398.00 met | 383.22 met |
+| wakeup | at most 50 | us | 59.51 missed | 42.51 met | 42.51 met |
+| recovery | at most 1 | mV | 0.359 met | 0.210 met | 0.078 met |
+| ready_error | at most 0.5 | % | 0.034 met | 0.0073 met | 0.0145 met |
+| adc_capture | at most 0.25 | % | 0.0139 met | 0.0161 met | 0.0177 met |
+| p1_settling_a | at most 20 | uV | 28.3 missed | 0.4 met | 1.0 met |
+| p1_settling_x | at most 20 | uV | 1.1 met | 0.9 met | 1.6 met |
+| settle_main | at most 50 | uV | 7.8 met | 2.8 met | 0.5 met |
+| reset_order | at least 0 | ns | 10439 met | 8757 met | 9294 met |
+
+Recovery is met at all three under the ADC's load in every permitted frame. At slow_hot two rows
+are missed, and both stand in signoff/pending. The hold end of frame 1, the last one with boost,
+sits 2.4 mV above the settled value (406.785 against 404.377 mV), just outside the 0.5 % band, so
+Vref enters the band for good only at the hold end of frame 2, 59.5 us after enable. Core node A
+still moves by 28.3 uV over the last 100 ns of the sample in frame 3. vref_typical is printed as
+missed at fast_hot_low only because `--corner` judges that tt row there too.
+
+### Device families apart
+
+The kit draws the LV and HV device globals independently, and the bias's unit current follows
+VGS_hv - Vth_lv, so one family may sit at its slow or fast corner while the other is typical.
+tb/skews.py (`make skews`) builds its own headers from the kit's corner libraries, with typical
+passives and 1.2 V, and runs tb/bias.spice, tb/ota.spice and the main testbench on the extracted
+kernel at 0 and 70 C, for the four one-family skews and the two with both families at opposite
+corners. It judges every row that the main testbench prints and ota_gm for the one-family skews,
+and only prints the opposite ones. The table below is its build/skews/table.md from one run on the
+tree of commit 3283d6a. The bias runs were repeated after the script was made to drop
+tb/bias.spice's own model lines, which had held them at tt. CI does not run it.
+
+| Skew | Temp (C) | main.vref_mv | main.wake_us | main.recovery_mv | main.ready_error_pct | main.adc_capture_error_pct | main.settle_a_uv | main.settle_x_uv | main.vref_step_uv | main.reset_delay_ns | ota.gm_ratio | bias.ibias_na | bias.startup_us | bias.ota_unit_na | ota.pm_deg | ota.gain_vref_db |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| LV ss, HV tt | 0 | 398.1 | 40.51 | 0.1584 | 0.03459 | 0.01926 | 0.4 | 3.2 | 1.7 | 7210 | 1.044 | 90.27 | 5.705 | 108.9 | 90.22 | 80.26 |
+| LV ss, HV tt | 70 | 394.9 | 44.51 | 0.188 | 0.1751 | 0.01885 | 519.7 missed | 98.9 missed | 1.7 | 1.125e+04 | 1.073 | 46.27 | 8.289 | 137.1 | 90.16 | 74.46 |
+| LV ff, HV tt | 0 | 389 | 38.51 | 0.1811 | 0.01265 | 0.02435 | 0.8 | 1.7 | 2.3 | 5015 | 0.9763 | 236.3 | 2.736 | 114.9 | 90.06 | 77.32 |
+| LV ff, HV tt | 70 | 389.1 | 41.51 | 0.1554 | 0.005037 | 0.0202 | 0.8 | 2.2 | 2.9 | 7829 | 1.041 | 135.3 | 1.101 | 149.6 | 89.87 | 66.69 |
+| LV tt, HV ss | 0 | 405.3 | 39.51 | 0.1885 | 0.02013 | 0.02099 | 0.4 | 0.2 | 1.7 | 5921 | 0.9801 | 199 | 3.718 | 112.2 | 90.12 | 78.23 |
+| LV tt, HV ss | 70 | 405 | 41.51 | 0.1758 | 0.004346 | 0.01948 | 0.5 | 0.9 | 2.5 | 7848 | 1.021 | 112.2 | 4.669 | 141.5 | 90.05 | 71.74 |
+| LV tt, HV ff | 0 | 391.6 | 39.51 | 0.1927 | 0.02079 | 0.02131 | 0.4 | 0.8 | 2.4 | 6251 | 0.9809 | 113.2 | 4.699 | 112.3 | 90.12 | 78.24 |
+| LV tt, HV ff | 70 | 389.5 | 45.51 | 0.205 | 0.02847 | 0.0203 | 38.4 missed | 3.7 | 2.2 | 1.244e+04 | 1.023 | 60.04 | 5.813 | 141.8 | 90.05 | 71.75 |
+| LV ss, HV ff | 0 | 389.9 | 42.51 | 0.1724 | 0.0318 | 0.0196 | 15.5 | 1.7 | 1.9 | 8610 | 1.045 | 59.57 | 6.98 | 108.9 | 90.22 | 80.26 |
+| LV ss, HV ff | 70 | 324.9 | 83.51 | 0.2102 | 4.105 | 0.02431 | 6625 | 394 | 1.8 | 1.772e+04 | 1.073 | 28.16 | 9.214 | 137.2 | 90.16 | 74.46 |
+| LV ff, HV ss | 0 | 395 | 38.51 | 0.1825 | 0.01322 | 0.02427 | 0.9 | 2 | 2.3 | 5230 | 0.9756 | 290 | 2.498 | 114.9 | 90.06 | 77.32 |
+| LV ff, HV ss | 70 | 394.9 | 40.51 | 0.1537 | 0.005697 | 0.01995 | 0.9 | 2.5 | 0.1 | 7113 | 1.039 | 168.8 | 1.371 | 149.3 | 89.87 | 66.68 |
+
+The OTA's gm stays within 0.98 to 1.07 of its typical value at every skew, because its own bias
+does not follow the unit current. Recovery stays below 0.21 mV and wake-up below 46 us at every
+one-family skew. Core node A does not settle within the sample where the unit current is lowest at
+70 C: p1_settling_a reads 519.7 uV with LV slow and 38.4 uV with HV fast, and p1_settling_x
+98.9 uV with LV slow, against 20 uV. These misses stand in signoff/pending. With LV slow and HV
+fast at 70 C the unit current falls to 28.2 nA, and Vref (324.9 mV), wake-up (83.5 us) and the
+ready error (4.1 %) are far off. That skew is only printed.
 
 ## Planted faults
 
@@ -349,6 +395,11 @@ Run the tests of the project's own measurements:
 
     make test
 
+Run the main, bias and OTA testbenches with the LV and HV families at different corners, outside
+CI (about 20 minutes on 8 cores):
+
+    make skews
+
 Run the sequencer's bench, its flow, and the model against the transistors at tt:
 
     make seq-bench flow model
@@ -369,8 +420,8 @@ draws the kernel and measures the own rules on it, runs the tests, and then
 | spice/sparo_seq_gates.spice | the sequencer's gate-level netlist, generated by `make gates` |
 | rtl/sparo_seq.sv | wake-up sequencer |
 | synth/ | synthesis script for the gate-level netlist |
-| layout/ | the kernel's drawing script, the own rule measurement and the layout picture's script |
-| tb/ | testbenches, the command benches for active current, drift, trim and noise, and the sequencer's bench |
+| layout/ | the kernel's drawing script, the merge of its extracted unit capacitors, the own rule measurement and the layout picture's script |
+| tb/ | testbenches, the command benches for active current, drift, trim and noise, the sequencer's bench and the skew runs |
 | model/ | the model, its block runs and its command bench |
 | flow/ | the sequencer's stock OpenROAD flow, its constraints and timing scripts |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
