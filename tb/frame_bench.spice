@@ -14,9 +14,10 @@ vsupply vdd 0 {vdd}
 .param tstop={16u*falls + 22u}
 
 * ADC loads
-* The deck that includes this body sets adc_loads before it. With adc_loads at 1 the ADC connects in every second frame from ready, in frames 2, 4 and 6. The
-* hold end two frames after each connection is read against the settled value, and the run goes on
-* load-free for five frames after the last one.
+* The deck that includes this body sets adc_loads before it. With adc_loads at 1 the ADC connects
+* in every second frame from ready, in frames 2, 4 and 6. The hold end two frames after each
+* connection is read against the settled value, and the run goes on load-free for five frames
+* after the last one.
 vallow adc_allow 0 {adc_loads*vdrive}
 xhost ready xdut.hold xdut.core_on xdut.sample adc_allow adc_connect adc_reset adc_host
 xadc vref adc_connect adc_reset 0 adc_sampler

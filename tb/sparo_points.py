@@ -25,10 +25,11 @@ SETTLE_LIMIT_UV = 10.0
 # Kernel points
 # The drift and trim readings depend on the core, the capacitors, the OTA and their bias, so they
 # run on the kernel with its bias, the OTA's bias and the phase generator, driven by sources that
-# repeat the sequencer's frames. The model testbench reads the whole circuit at tt. Frame 0 opens at KERNEL_FIRST_US. Boost is on from frame 0 to the end of the
-# hold of frame 1, and kick until cycle 3 of frame 0, as the sequencer gives them. Driven this way
-# the end of boost still moves the hold end of frame 2 by about 0.25 mV at slow_cold, so these
-# points read one hold end more than the whole circuit.
+# repeat the sequencer's frames. The model testbench reads the whole circuit at tt. Frame 0 opens
+# at KERNEL_FIRST_US. Boost is on from frame 0 to the end of the hold of frame 1, and kick until
+# cycle 3 of frame 0, as the sequencer gives them. Driven this way the end of boost still moves the
+# hold end of frame 2 by about 0.25 mV at slow_cold, so these points read one hold end more than
+# the whole circuit.
 KERNEL_FIRST_US = 8.0
 KERNEL_HOLD_ENDS = HOLD_ENDS + 1
 
