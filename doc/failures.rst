@@ -527,7 +527,9 @@ Unit capacitors in the extracted netlist
 ----------------------------------------
 
 Magic writes each of the 625 unit cells of the capacitor array as its own cap_cmim, and the kit's
-cap_cmim puts 55 mohm in series with each. With that netlist a whole-circuit point at tt and 35 C
+cap_cmim puts 55 mohm in series with each. The figures of this entry and the next come from
+whole-circuit point decks at tt and 35 C with codes 2, 3 and 24, run by hand during the change
+that became commit aeaf32f. With that netlist a whole-circuit point at tt and 35 C
 wandered by up to 10 uV from one hold end to the next long after it had settled (398.832 to
 398.845 mV over hold ends 7 to 12), and a 20 ns step cap moved it by 0.67 mV against 5 ns.
 reltol 1e-5 and chgtol 1e-17 left both the level and the wander as they were. This wander, not a

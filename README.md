@@ -152,8 +152,9 @@ the one before. Wake-up is read against the same value over every hold end that 
 connection by less than 30 us. tb/wake.spice runs the same body with enable 30 ns before a clock
 edge and without the ADC, and stops six hold ends after enable. The model's whole-circuit points
 read six hold ends, the drift and trim points seven on the kernel, and each gives a figure only
-when its last two lie within 10 uV. The whole-circuit runs cap the transient step at 10 ns, which moved a
-point by 1 uV against 5 ns.
+when its last two lie within 10 uV. The whole-circuit runs cap the transient step at 10 ns, which
+moved a point at tt and 35 C on the extracted kernel by 1 uV against 5 ns (point decks run by hand
+during the change that became commit aeaf32f).
 
 ## Sequencer bench and flow
 
