@@ -82,7 +82,7 @@ flow:
 # Runs behind the datasheet's plots, one signoff sim for each bench and corner
 # signoff sim judges the model's tt row at every corner that it is given, so its exit status is
 # not used here. doc/plots.py fails on any figure that a run did not print.
-RECORD_CORNERS = tt slow_cold fast_hot
+RECORD_CORNERS = tt slow_cold slow_hot fast_hot
 
 records: rtl extract
 	for corner in $(RECORD_CORNERS); do \

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import sparo_model  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 BOX_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
 NOISE_PARTS = ("core_a_uv", "core_b_uv", "ota_uv", "ktc_x_uv", "ktc_hold_uv")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -158,11 +158,11 @@ def codes_plot(records, out):
 
 def noise_plot(records, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    width = 0.25
+    width = 0.8 / len(CORNERS)
     for offset, corner in enumerate(CORNERS):
         figures = figures_of(log_of(records, f"noise_{corner}", "noise", corner, "command.log"),
                              list(NOISE_PARTS) + ["vn_uvrms"])
-        positions = [index + (offset - 1) * width for index in range(len(NOISE_PARTS) + 1)]
+        positions = [index + (offset - (len(CORNERS) - 1) / 2) * width for index in range(len(NOISE_PARTS) + 1)]
         values = [figures[name] for name in NOISE_PARTS] + [figures["vn_uvrms"]]
         axes.bar(positions, values, width, label=corner)
     axes.set_xticks(range(len(NOISE_PARTS) + 1))

@@ -7,7 +7,7 @@ import pathlib
 import sys
 import tomllib
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 # Benches that simulate the drawn kernel from its extracted netlist, beside the schematics of the
 # other blocks, which signoff's values.csv names "schematic" as a whole
@@ -70,7 +70,8 @@ def main():
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             sys.exit(f"{arguments.values} has no row, where, value and netlist columns")
         for record in reader:
-            corner = record["where"].split(" sample ")[0]
+            # Take the corner alone from places such as "tt sample 3" and "slow_hot vdd=1.2"
+            corner = record["where"].split()[0]
             figures.setdefault((record["row"], corner), []).append(float(record["value"]))
             sources.setdefault(record["row"], set()).add(record["netlist"])
 

@@ -100,7 +100,7 @@ tran 5n {stop}u uic
 """
 
 OPEN_HOLD = "rhold hold 0 1k"
-CLOSED_HOLD = """vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 11.995u 16u)
+CLOSED_HOLD = """vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 10.995u 16u)
 rhold hold_drive hold 1k"""
 
 OPEN_READS = """let frame_open = {frame_open}u
@@ -188,7 +188,7 @@ def frame_deck(header, netlist, codes, frames, vref_preset=None):
         hold_source, preset = OPEN_HOLD, ""
         reads = "".join(OPEN_READS.format(k=k, frame_open=FIRST_FRAME_US + 16 * k) for k in range(frames))
     else:
-        hold_source = CLOSED_HOLD.format(hold_start=FIRST_FRAME_US + 16 + 3)
+        hold_source = CLOSED_HOLD.format(hold_start=FIRST_FRAME_US + 16 + 4)
         preset = f".ic v(vref)={vref_preset:.5f}"
         reads = "".join(CLOSED_READS.format(k=k, fall=k) for k in range(1, frames))
     return FRAME_DECK.format(header=header, netlist=netlist, selects=selects(codes), hold_source=hold_source,

@@ -61,7 +61,7 @@ module sparo_seq (
             cycle   <= next_cycle;
             core_on <= (next_cycle == 4'd15) || (next_cycle <= 4'd1);
             sample  <= (next_cycle <= 4'd1);
-            hold    <= (next_cycle >= 4'd3) && (next_cycle <= 4'd14);
+            hold    <= (next_cycle >= 4'd4) && (next_cycle <= 4'd14);
         end
 
     // Step through frames 0 and 1, then raise ready

@@ -19,16 +19,20 @@ xregulate_casc ncasc ocasc regulate_source vdd sg13_lv_pmos w=1u l=1u ad=0.34p a
 xload_source load_source obias vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1.0 uA
 xload_casc out ocasc load_source vdd sg13_lv_pmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ unit cascodes
 
-* Boost load, 24 units
-xboost_source boost_source boost_gate vdd vdd sg13_lv_pmos w=24u l=4u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 3.0 uA more in boost
-xboost_casc out ocasc boost_source vdd sg13_lv_pmos w=24u l=1u ng=24 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ unit cascodes
+* Boost load
+* The sources' gate swings from vdd to obias where boost rises, at the start of the first sample, and
+* its charge kicks obias just before that frame's auto-zero. Short sources keep that charge small:
+* seven of l=1u carry the same 3 uA as 24 of l=4u, within 5 % at every corner, with a fourteenth
+* of the gate area.
+xboost_source boost_source boost_gate vdd vdd sg13_lv_pmos w=7u l=1u ng=7 ad=2.38p as=2.38p pd=14.68u ps=14.68u $ 3.0 uA more in boost
+xboost_casc out ocasc boost_source vdd sg13_lv_pmos w=7u l=1u ng=7 ad=2.38p as=2.38p pd=14.68u ps=14.68u $ unit cascodes
 
 * Boost switch
 * The boost load is switched by its sources' gate alone, and its cascodes stay on ocasc, so no
 * switched node floats at a bias level. The sources' gate leaves obias while boost is low. Left on
-* obias, their channel charge would kick obias where boost falls, at the start of the first sample
-* after boost, and the auto-zero would take in the OTA's current before it has recovered. The
-* pull-up is weak, so it cannot reach obias through the transmission gate while that opens.
+* obias, their channel charge would kick obias where boost falls, and the next auto-zero would take
+* in the OTA's current before it has recovered. The pull-up is weak, so it cannot reach obias
+* through the transmission gate while that opens.
 xboost_gate_n obias boost boost_gate vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gates only
 xboost_gate_p obias boost_b boost_gate vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes obias near vdd
 xboost_gate_off boost_gate boost vdd vdd sg13_lv_pmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, about 0.3 uA

@@ -1,5 +1,5 @@
 * Sparo bench ADC host
-* The host counts the rising edges of hold (cycle 3) once ready is up, so frame 2, where ready rises,
+* The host counts the rising edges of hold (cycle 4) once ready is up, so frame 2, where ready rises,
 * counts 1. The ADC connects in cycle 15 (core_on high and sample low) of every second frame from
 * there, counts 1, 3 and 5 (frames 2, 4 and 6), while allow is high. It connects for 1 us from 100 ns
 * after the clock edge, so ph has opened first. Its sampler is released from ground at that clock

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 * The run opens in cycle 14, so cycle 15 at 1 us comes out of a real hold phase. Frame boundaries
 * fall at 2 us and 18 us, and cycle 2 opens at 4 us and 20 us.
 vsample sample_drive 0 pulse(0 {vdrive} 2u 5n 5n 1.995u 16u)
-vhold hold_drive 0 pulse({vdrive} 0 1u 5n 5n 3.995u 16u)
+vhold hold_drive 0 pulse({vdrive} 0 1u 5n 5n 4.995u 16u)
 vcore_on core_on_drive 0 pulse(0 {vdrive} 1u 5n 5n 2.995u 16u)
 rsample sample_drive sample 1k
 rhold hold_drive hold 1k

@@ -51,7 +51,7 @@ module seq_bench;
         cycle   = position % FRAME_CYCLES;
         core_on = (cycle == 15) || (cycle <= 1);
         sample  = (cycle <= 1);
-        hold    = (cycle >= 3) && (cycle <= 14);
+        hold    = (cycle >= 4) && (cycle <= 14);
         kick    = (frame == 0) && (cycle <= 3);
         boost   = (frame < READY_FRAME - 1) || (frame == READY_FRAME - 1 && cycle <= 14);
         ready   = (frame >= READY_FRAME);

@@ -43,7 +43,7 @@ let expected[1] = cycle_zero + 4e-6
 let expected[2] = cycle_zero + 31e-6
 let expected[3] = cycle_zero + 32e-6
 let expected[4] = cycle_zero + 16e-6
-let expected[5] = cycle_zero + 3e-6
+let expected[5] = cycle_zero + 4e-6
 let expected[6] = cycle_zero + 15e-6
 let measured = 0 * expected - 1
 if ( kick_rise > 0 )

@@ -100,7 +100,7 @@ vcore_on core_on_drive 0 pulse(0 {{vdd}} {core_on_start}u 5n 5n 2.995u 16u)
 rcore_on core_on_drive core_on 1k
 vsample sample_drive 0 pulse(0 {{vdd}} {sample_start}u 5n 5n 1.995u 16u)
 rsample sample_drive sample 1k
-vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 11.995u 16u)
+vhold hold_drive 0 pulse(0 {{vdd}} {hold_start}u 5n 5n 10.995u 16u)
 rhold hold_drive hold 1k
 
 """ + KERNEL_BLOCKS.replace("{boost}", "boost") + """
@@ -215,7 +215,7 @@ def kernel_deck(point, header, netlist, top):
     last_frame = KERNEL_HOLD_ENDS - 1
     times = {"kick_end": first + 3.0, "kick_fall": first + 3.005, "boost_start": first,
              "boost_rise": first + 0.005, "boost_end": first + 16 + 15.0, "boost_fall": first + 16 + 15.005,
-             "core_on_start": first - 1.0, "sample_start": first, "hold_start": first + 3.0,
+             "core_on_start": first - 1.0, "sample_start": first, "hold_start": first + 4.0,
              "stop": first + 16 * last_frame + 15.2, "core_time": first + 16 * (last_frame - 1) + 1.99}
     return KERNEL_DECK.format(
         header=header, netlist=netlist, selects=selects(point["codes"]), hold_ends=KERNEL_HOLD_ENDS,

@@ -63,11 +63,11 @@ def test_environment_must_come_from_signoff(monkeypatch):
 
 
 def test_kernel_point_follows_the_sequencer_frames():
-    # Frame 0 opens at 8 us: boost from there to the end of the hold of frame 1, hold from cycle 3
+    # Frame 0 opens at 8 us: boost from there to the end of the hold of frame 1, hold from cycle 4
     point = {"name": "p", "temp": 0.0, "codes": (4, 4, 32), "vref_preset": 0.4}
     deck = sparo_points.kernel_deck(point, "header.spice", "cells.spice", "top.spice")
     assert "pwl(0 0 8u 0 8.005u {vdd} 39u {vdd} 39.005u 0)" in deck
-    assert "pulse(0 {vdd} 11u 5n 5n 11.995u 16u)" in deck
+    assert "pulse(0 {vdd} 12u 5n 5n 10.995u 16u)" in deck
     assert f"let last = {sparo_points.KERNEL_HOLD_ENDS}" in deck
     # The run stops just past the last hold end, and the core is read in the sample before it
     last = sparo_points.KERNEL_HOLD_ENDS - 1

@@ -14,9 +14,9 @@
 vrail vdd_gated vss pwl(0 0 1.5u 0 2.0u 1.2)
 vreset reset_n vss pwl(0 0 2.3u 0 2.305u 1.2)
 
-* Frame signals: hold and ph in cycles 3 to 14, sample and p1e in cycles 0 and 1, core_on in 15, 0 and 1
-vph ph vss pulse(0 1.2 {frame0+3u} 5n 5n {12u-5n} 16u)
-vhold hold vss pulse(0 1.2 {frame0+3u-10n} 5n 5n {12u-5n} 16u)
+* Frame signals: hold and ph in cycles 4 to 14, sample and p1e in cycles 0 and 1, core_on in 15, 0 and 1
+vph ph vss pulse(0 1.2 {frame0+4u} 5n 5n {11u-5n} 16u)
+vhold hold vss pulse(0 1.2 {frame0+4u-10n} 5n 5n {11u-5n} 16u)
 vp1e p1e vss pulse(0 1.2 {frame0+2.5n} 5n 5n {2u-5n} 16u)
 vsample sample vss pulse(0 1.2 {frame0+2.5n} 5n 5n {2u-5n} 16u)
 vcore_on core_on vss pulse(0 1.2 {frame0-1u+2.5n} 5n 5n {3u-5n} 16u)
