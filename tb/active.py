@@ -87,8 +87,9 @@ xsequencer_gates vdd_gated 0 reset_n clk kick boost core_on sample hold ready sp
 .control
 set num_threads=1
 save v(ready) i(vsupply)
-* At a 5 ns step cap the gate-level run stopped on a timestep too small at 77.5 us
-tran 10n 100u
+* The gate-level run stops on a timestep too small at some step caps and clock edges, at a clock
+* edge each time. With this netlist a 10 ns cap stopped at 51.5 us, and 5 ns runs through.
+tran 10n 100u 0 5n
 {window}
 let idd_ua = -1e6*idd_mean
 print idd_ua
