@@ -81,13 +81,13 @@ Frame and ADC connection
      - 0
      - 0
      - sample: C1 and C2 on node A, X auto-zeroed, C3 reset
-   * - 2
+   * - 2 and 3
      - off
      - 0
      - 1
      - 0
-     - transfer: the OTA settles on C3
-   * - 3 to 14
+     - transfer: the OTA settles on C3, and node B on C1
+   * - 4 to 14
      - off
      - 0
      - 1
@@ -112,9 +112,10 @@ With en low every block is off, vref is left high-impedance and the supply curre
 fast_hot. When en rises, the bias block starts itself on any supply ramp and raises bias_ok, and
 the sequencer leaves reset only when en, the logic rail's good signal and bias_ok are all high.
 It runs two boost frames, in which the OTA's current is raised, ends boost with the hold of frame
-1, and raises ready where frame 2 starts. Vref is
-within 0.5 % of its settled value 40.5 us after enable at tt (43.5 and 46.5 us at slow_cold and
-fast_hot). You should sample Vref only after ready is high.
+1, and raises ready where frame 2 starts. Vref is within 0.5 % of its settled value 40.5 us after
+enable at tt, 43.5 us at slow_cold and slow_hot, and 30.5 us at fast_hot (signoff sim of
+tb/main.spice on the tree of commit bab2901, extracted kernel). You should sample Vref only after
+ready is high.
 
 .. image:: wakeup.png
 
@@ -122,7 +123,7 @@ fast_hot). You should sample Vref only after ready is high.
 
 The wake-up and recovery plots show Vref every microsecond and its hold ends, from the main
 testbench at tt on the extracted kernel (``make records``, signoff sim of tb/main.spice on the tree
-of commit 3283d6a). The ADC connects in frames 2, 4 and 6, each marked in the recovery plot.
+of commit bab2901). The ADC connects in frames 2, 4 and 6, each marked in the recovery plot.
 
 Trim
 ----
@@ -141,16 +142,17 @@ the box, with the same codes (CI run of commit 3283d6a).
 The model fits each corner from block runs at that corner: the core pair over temperature, the
 OTA's DC gain, and the kernel's frames with the hold loop open and closed. It carries the capacitor
 ratios of the three codes, the residual charge left on X, the OTA's finite gain and the hold loop's
-share. At tt it sits within 0.34 mV of the transistors at five temperatures (row model_agreement,
-against 1.5 mV, CI run of commit 3283d6a). It reads 0.28 to 0.33 mV above the whole circuit at
-every one of them, so the two curves have almost the same shape, 33.2 ppm/C for the model and
-33.9 ppm/C for the kernel points of the drift testbench.
+share. At tt it sits within 0.064 mV of the transistors at five temperatures (row
+model_agreement, against 1.5 mV, signoff sim of the model testbench on the tree of commit bab2901).
+It reads 0.011 to 0.064 mV below the whole circuit at every one of them, 21.5 ppm/C for the model
+and 21.6 ppm/C for the whole circuit with the same codes.
 
 .. image:: vref_temperature.png
 
 The plot shows the model's Vref against temperature at each corner with that corner's codes, and
 the transistors' at tt (``make records``, signoff sim of the model bench on the tree of commit
-3283d6a).
+bab2901). slow_cold and slow_hot share their process, supply and passives, and the model sweeps 0
+to 70 C at each, so their curves are the same.
 
 .. image:: vref_codes.png
 
@@ -167,11 +169,11 @@ at X dominates, and the total of about 310 uVrms misses the stretch limit of 60 
 .. image:: noise.png
 
 The bars come from the noise testbench at each corner (``make records`` on the tree of commit
-3283d6a). The spectrum below gives
+bab2901). The spectrum below gives
 the densities of the three continuous parts at tt, referred to Vref at mid codes, from .noise runs
 of the extracted kernel (``make spectrum``, model/spectrum.py, which writes doc/noise_spectrum.csv).
 The sampled kT/C terms are white and are not in it. Over 10 Hz to 100 kHz the three read 90.5,
-91.8 and 145.2 uVrms, as in the noise testbench.
+92.7 and 145.2 uVrms, as in the noise testbench.
 
 .. image:: noise_spectrum.png
 
@@ -559,13 +561,14 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - extracted kernel with its bias blocks and phase generator, frames from sources
 
 The flow's power report for the sequencer at tt and 1 MHz, with the typical Liberty and activity
-from 64 cycles of the routed netlist after ready in Icarus, is 0.84 uW (0.70 uA at 1.2 V). The
+from 64 cycles of the routed netlist after ready in Icarus, is 0.85 uW (0.70 uA at 1.2 V, ``make
+flow`` on the tree of commit bab2901). The
 clock tree takes 0.27 uW of it. The gate-level netlist without a clock tree, simulated as
-transistors in tb/active.py, draws 0.239 uA at tt beside 1.932 uA for the analog blocks, which now
-include the charge of the sequencer's clock pins (CI run of commit 3283d6a). The Liberty figure is
-three times the transistor figure, and with it in place of the gate-level one the active current
-would read 2.63 uA, above the specification's 2.5 uA. The difference between the two views has not
-been traced.
+transistors in tb/active.py, draws 0.234 uA at tt beside 1.932 uA for the analog blocks, which
+include the charge of the sequencer's clock pins (``make records``, signoff sim of tb/active.py on
+the tree of commit 5dc9d1a). The Liberty figure is three times the transistor figure, and with it
+in place of the gate-level one the active current would read 2.64 uA, above the specification's
+2.5 uA. The difference between the two views has not been traced.
 
 Unmet and not run
 -----------------
@@ -573,10 +576,10 @@ Unmet and not run
 - noise (stretch): about 310 uVrms against 60 uVrms.
 - drift_stretch (stretch): 33.9, 50.9 and 33.7 ppm/C at tt, slow_cold and fast_hot against
   30 ppm/C.
-- At the crossing slow_hot (ss, 70 C, 1.08 V), outside CI, wake-up reads 59.5 us and
-  p1_settling_a 28.3 uV, both missed (README, section Hot corners at the low supply).
+- p1_settling_a at slow_hot: core node A moves 28.3 uV over the last 100 ns of the sample
+  against 20 uV. It is met at the other three corners, and stands in signoff/pending.
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
   cannot meet. Density and fill are left to the chip.
 - The mismatch spread comes from the model only. No 100-sample transistor run was made.
-- The block testbenches were run at the crossings of the corners once on the schematic, and the
-  main testbench at the three hot corners at 1.08 V on the extracted kernel (README).
+- The block testbenches were run once at the crossings of the corners, and the main testbench
+  at tt and ff at 70 C and 1.08 V, outside CI (README).

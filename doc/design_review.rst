@@ -475,3 +475,22 @@ description. Finding 25 is the most severe, because it is likely to break recove
 specification's range, and it needs a run to confirm it before the bias is changed. Findings 20,
 21, 23, 30 and 31 need no change. Finding 22 is open until the extracted kernel runs in the
 whole-circuit testbenches.
+
+Review of the two-cycle transfer
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - At ss and 70 C one cycle of transfer left node B and out unsettled, so frame 1, the last
+       boosted, ended 0.6 % above the settled value.
+     - breaks wake-up
+     - transfer in cycles 2 and 3, short boost sources
+     - wake-up rows at slow_hot

@@ -553,3 +553,57 @@ the unit capacitors merged the hold ends of frames 1 to 4 then read 400.348, 399
 399.929 mV, and the whole-circuit points at tt, slow_cold, fast_hot and tt at 0 C settled within
 5 uV by their sixth hold end, where they needed eight before. The kernel points, whose boost comes
 from a source, still step the hold end of frame 2 by about 0.25 mV at slow_cold and read seven.
+
+Frame 1 above the settled value at ss and 70 C
+----------------------------------------------
+
+With slow_hot (ss, 70 C, 1.08 V, slow passives) a locked corner, tb/wake.spice on the tree of
+commit 4bb01eb read a wake-up of 60.04 us at 1.08 V and 59.04 us at 1.2 V (signoff sim, extracted
+kernel). The hold end of frame 1, the last one with boost, lay 0.60 % and 0.52 % above the settled
+value (406.788 against 404.371 mV, and 406.657 against 404.549 mV), so Vref entered its band only
+at the hold end of frame 2.
+
+Kernel point decks at ss, 70 C and 1.08 V with codes 4, 4 and 32, with the frames from sources and
+boost held high or low through the whole run, settled at 406.655 and 404.404 mV (at 1.32 V 406.642
+and 404.715 mV). The gap is a steady state of the two biases, not a settling tail. Saved waveforms
+of both runs showed its cause. After the one cycle of transfer, node B, a diode at about 67 nA
+there, still sat 24 mV above its final level, and out 78 mV below it, because out slews across C3
+and about 0.6 pF of bottom-plate wiring at 1 uA. Each hold then began with a dip of about 8 mV on
+vref. The boosted loop (time constant about 2.3 us) removed it within the hold, and the loop at
+normal bias (about 6.4 us) left about 2 mV. Frame 0 also ended at 538 mV, because boost's rise
+joined the boost sources' 96 um2 of gate, pulled up to vdd, to obias just before frame 0's
+auto-zero, and kicked obias up by about 100 mV. Frame 1 carried 0.2 to 0.5 mV of that error.
+
+These attempts were run on the kernel point decks at ss, 70 C and 1.08 V. The gap is the boosted
+settled hold end less the normal one.
+
+1. The OTA's NMOS cascode at l=0.5u in place of l=4u, to take its gate capacitance off out: the
+   normal-bias hold end moved from 404.404 to 404.348 mV. This was not the cause.
+2. Leg B at twice its current, with twice its units so that the density ratio stays 16: gap
+   1.08 mV. It costs about 125 nA at tt, which the active current's budget cannot carry, and was
+   not taken.
+3. Hold from cycle 4, so that the transfer takes cycles 2 and 3: gap 1.09 mV, and 0.34 mV together
+   with attempt 2. With hold from cycle 5 the hold end of frame 1 still lay 0.37 % high, because the
+   shorter boosted hold removed less of frame 0's error.
+4. Attempt 3 with six boost sources of l=1u in place of 24 of l=4u: frame 0 ended at 416.9 mV, and
+   frame 1 0.22 % above the settled value.
+
+The fix is attempt 3 with seven boost sources of l=1u, which carry the boost current of the 24
+long ones within 5 % at every corner (tb/ota.spice with the input's current printed). On the whole
+circuit (signoff sim of tb/wake.spice, extracted kernel) the hold end of frame 1 at slow_hot now
+lies 0.19, 0.16 and 0.13 % above the settled value at 1.08, 1.2 and 1.32 V, and wake-up reads
+44.04, 43.04 and 27.04 us. The hold loop is closed for 22 us of the 30 after an ADC connection,
+where it was 24, and recovery at slow_cold went from 0.361 to 0.471 mV (signoff sim of
+tb/main.spice).
+
+Gate-level run of the active testbench
+--------------------------------------
+
+With the sequencer decoding hold from cycle 4, the regenerated gate-level netlist stopped in the
+logic deck of tb/active.py on a timestep too small at 51.5 us, at a clock edge after ready, and
+the active current had no figure (``make records`` on the tree of commit bab2901). Step caps of 8,
+12 and 20 ns, clock edges of 1 ns, the clock driven through a kit buffer, rshunt, trap integration
+and reltol 1e-5 each stopped as well, between 29 and 58.5 us, always at a clock edge. A step cap
+of 5 ns ran through and read 0.2338 uA for the sequencer at tt, and 0.2 ns clock edges at 10 ns
+read 0.2332 uA. The deck now runs at 5 ns (commit 5dc9d1a). The netlist of commit 4bb01eb had
+stopped at 5 ns and run at 10 ns, so the step cap holds for this netlist only.

@@ -68,9 +68,14 @@ clock edge, and the phase generator turns them into non-overlapping phases.
 | Cycle | leg A | p1e, p1 | p2 | ph | Action |
 |---|---|---|---|---|---|
 | 0 and 1 | on | 1 | 0 | 0 | sample: C1 and C2 on node A, X auto-zeroed, C3 reset |
-| 2 | off | 0 | 1 | 0 | transfer: the OTA settles on C3 |
-| 3 to 14 | off | 0 | 1 | 1 | hold: the OTA drives the hold capacitor, Vref is read where ph falls |
+| 2 and 3 | off | 0 | 1 | 0 | transfer: the OTA settles on C3, and node B on C1 |
+| 4 to 14 | off | 0 | 1 | 1 | hold: the OTA drives the hold capacitor, Vref is read where ph falls |
 | 15 | on | 0 | 1 | 0 | node A settles, the ADC may connect |
+
+The transfer takes two cycles because node B, which takes C1's charge, is a diode at leg B's low
+current, about half of its typical value at ss and 70 C. Node B and the OTA's output must have
+settled before the hold closes, because the hold loop at normal bias cannot remove within one hold
+what the transfer leaves.
 
 Leg A's gates are held on capacitors while leg A is on, so that its switching cannot move the
 shared bias under it. The OTA takes its bias from a block of its own, which nothing else loads, so
@@ -121,8 +126,9 @@ from those runs, and takes the hold loop's share from the closed-loop frames. It
 corner's trim codes from two of its own points at 0 and 70 C. At tt the testbench also reads the
 whole circuit at five temperatures with those codes and prints the worst difference as
 model.vref_error_mv. Every figure whose name starts with model_ comes from the model. In the
-CI run of commit 3283d6a it read 0.334 mV at tt against 1.5 mV, with the model 0.28 to 0.33 mV
-above the whole circuit at each of the five temperatures. The kernel's frames start every node
+signoff sim run of the model testbench at tt on the tree of commit bab2901 (`make records`) it
+read 0.064 mV against 1.5 mV, with the model 0.011 to 0.064 mV below the whole circuit at each of
+the five temperatures. The kernel's frames start every node
 from zero, as the whole-circuit points do, because the hold end depended on the starting state on
 the unmerged netlist (doc/failures.rst, Kernel hold end set by its starting state).
 
@@ -134,8 +140,8 @@ tb/drift.py then reads the kernel at five temperatures with the computed codes, 
 model testbench reads the whole circuit at the same five temperatures with the same codes. In the
 CI run of commit 3283d6a the kernel points read 44 to 51 uV above the whole circuit there.
 
-`make records` runs the model testbench and the noise estimate at tt, slow_cold and fast_hot and
-the main testbench at tt, each through `signoff sim` into build/records/, and `make plots` draws
+`make records` runs the model testbench and the noise estimate at the four corners and the main
+and active testbenches at tt, each through `signoff sim` into build/records/, and `make plots` draws
 the datasheet's plots from what those runs printed (doc/plots.py). `make spread` draws 100
 mismatch samples from the tt model, with the core pair's mismatch estimated from the ten samples
 of the last signoff run's trim testbench, and `make spectrum` writes the noise spectrum at Vref
@@ -256,71 +262,62 @@ the transistors. fast_hot_low is ff at 70 C and 1.08 V, and slow_cold_high is ss
 signoff/sparo.toml, and signoff/crossings_kernel.toml adds them to signoff/sparo_kernel.toml for
 the kernel testbench. CI does not run either file.
 
-Every figure below comes from the schematic, from one run of `signoff sim` for each testbench and
-corner, for example `signoff sim signoff/crossings.toml bias --corner slow_cold_bcs --schematic`
-and `signoff sim signoff/crossings_kernel.toml kernel --corner fast_hot_low --schematic`. The
-runs were made on the tree of commit 06c5cfe, and those from the fast_hot_low corner on also on
-the power-down footer of the OTA's bias that commit 70ea040 adds. All 20 runs finished. The
-extracted kernel was not simulated at these corners. The row cosim_order was not run again,
-because the sequencer and its bench are unchanged. It read 0 at every crossing on commit 9f22392.
+Every figure below comes from one run of `signoff sim` on the tree of commit bab2901, for example
+`signoff sim signoff/crossings.toml bias ota phases cosim powerup --corner slow_cold_bcs,...` and
+`signoff sim signoff/crossings_kernel.toml kernel --corner fast_hot_low,...`. The power-up
+testbench and the kernel testbench simulate the extracted kernel, and the other testbenches their
+blocks' schematics. All 24 runs finished.
 
 | Bench.row | Limit | Unit | slow_cold_bcs | fast_hot_wcs | fast_hot_low | slow_cold_high |
 | --- | --- | --- | --- | --- | --- | --- |
 | bias.bias_startup | at most 10 | us | 2.735 met | 2.697 met | 1.376 met | 5.25 met |
-| bias.ota_bias_startup | at most 10 | us | 2.666 met | 2.398 met | 2.085 met | 2.475 met |
+| bias.ota_bias_startup | at most 10 | us | 2.733 met | 2.398 met | 2.085 met | 2.475 met |
 | bias.bias_current_tt | at least 110, at most 140 | nA | 124.5 met | 104 missed | 103.3 missed | 125.5 met |
 | bias.bias_current_slow | at least 92.6 | nA | 124.5 met | 104 met | 103.3 met | 125.5 met |
 | bias.bias_current_fast | at most 246.8 | nA | 124.5 met | 104 met | 103.3 met | 125.5 met |
 | bias.core_vgs_b | at least 148 | mV | 371.3 met | 159.1 met | 158.9 met | 371.6 met |
-| ota.ota_phase_margin | at least 60 | deg | 90.86 met | 89.84 met | 90 met | 90.06 met |
-| ota.ota_phase_margin_boost | at least 60 | deg | 92.65 met | 87.47 met | 87.77 met | 89.88 met |
-| ota.ota_gain_vx | at least 60 | dB | 79.9 met | 65.48 met | 66.19 met | 80.61 met |
-| ota.ota_gain_vref | at least 60 | dB | 79.88 met | 66.4 met | 67 met | 80.48 met |
-| ota.ota_headroom | at least 50 | mV | 169 met | 112.4 met | 115.8 met | 169.2 met |
-| ota.ota_gm | at least 0.8, at most 1.25 |  | 1.117 met | 0.988 met | 1.116 met | 0.9826 met |
+| ota.ota_phase_margin | at least 60 | deg | 90.85 met | 89.84 met | 89.99 met | 90.06 met |
+| ota.ota_phase_margin_boost | at least 60 | deg | 92.59 met | 87.49 met | 87.8 met | 89.9 met |
+| ota.ota_gain_vx | at least 60 | dB | 79.88 met | 65.52 met | 66.22 met | 80.61 met |
+| ota.ota_gain_vref | at least 60 | dB | 79.87 met | 66.44 met | 67.04 met | 80.49 met |
+| ota.ota_headroom | at least 50 | mV | 169 met | 112.5 met | 115.9 met | 169.2 met |
+| ota.ota_gm | at least 0.8, at most 1.25 |  | 1.112 met | 0.9879 met | 1.116 met | 0.9826 met |
 | phases.phase_gap_p1e_p1 | at least 0 | ns | 17.49 met | 14.37 met | 16.99 met | 13.62 met |
 | phases.phase_gap_p1_p2 | at least 0 | ns | 16.87 met | 13.39 met | 15.56 met | 13.17 met |
 | phases.phase_gap_ph_p2 | at least 0 | ns | 1016 met | 1013 met | 1015 met | 1012 met |
 | phases.phase_gap_p2_p1 | at least 0 | ns | 17.04 met | 13.51 met | 15.69 met | 13.33 met |
-| powerup.powerup_ready_error | at most 0.5 | % | 0.03126 met | 0.02383 met | 0.01199 met | 0.004049 met |
-| powerup.settle_powerup | at most 100 | uV | 0.4 met | 0.4 met | 0.6 met | 0.8 met |
+| cosim.cosim_order | at most 0 |  | 0 met | 0 met | 0 met | 0 met |
+| powerup.powerup_ready_error | at most 0.5 | % | 0.03677 met | 0.0341 met | 0.003073 met | 0.08764 met |
+| powerup.settle_powerup | at most 100 | uV | 0.5 met | 6.4 met | 0.3 met | 3.2 met |
 | kernel.vx_margin | at least 50 | mV | 211.2 met | 228.2 met | 228.7 met | 210.7 met |
 
 Note that `--corner` judges every row of a testbench at the named corner in place of its own
 corners, so bias_current_tt, which holds the typical current at tt, is judged here as well. It is
 missed at both fast crossings with 104.0 and 103.3 nA, close to the 103.8 nA of fast_hot itself,
 where bias_current_fast applies. bias_current_slow and bias_current_fast are met at every
-crossing. The OTA's gm stays within 0.98 to 1.12 of its typical value at the crossings. No row
-covers it, but at slow_cold_high bias_ok now rises 0.69 us after the unit current last enters its
-10 % band (bias_ok_delay_us), and 0.26 us after it on the supply ramp (ramp_ok_delay_us), where
-it rose before the band on commit 9f22392, when the OTA's held bias still loaded pbias.
+crossing. The OTA's gm stays within 0.98 to 1.12 of its typical value at the crossings.
 
 ### Hot corners at the low supply
 
-signoff/crossings.toml also holds three corners at 70 C and 1.08 V: slow_hot (ss, with the
-passives of slow_cold), typical_hot_low (tt, typical passives) and fast_hot_low (ff). The unit
-current is lowest at slow_hot, about 0.54 of typical. The main testbench ran once at each, on the
-extracted kernel, with `signoff sim signoff/crossings.toml main --corner slow_hot` and so on, on the
-tree of commit aeaf32f. CI does not run them.
+signoff/crossings.toml also holds two corners at 70 C and 1.08 V beside the locked slow_hot:
+typical_hot_low (tt, typical passives) and fast_hot_low (ff, fast passives). The main testbench ran
+once at each on the extracted kernel, with `signoff sim signoff/crossings.toml main --corner
+typical_hot_low,fast_hot_low`, on the tree of commit bab2901. CI does not run them.
 
-| Row | Limit | Unit | slow_hot | typical_hot_low | fast_hot_low |
-| --- | --- | --- | --- | --- | --- |
-| vref_corners | at least 360, at most 440 | mV | 404.38 met | 398.00 met | 383.22 met |
-| wakeup | at most 50 | us | 59.51 missed | 42.51 met | 42.51 met |
-| recovery | at most 1 | mV | 0.359 met | 0.210 met | 0.078 met |
-| ready_error | at most 0.5 | % | 0.034 met | 0.0073 met | 0.0145 met |
-| adc_capture | at most 0.25 | % | 0.0139 met | 0.0161 met | 0.0177 met |
-| p1_settling_a | at most 20 | uV | 28.3 missed | 0.4 met | 1.0 met |
-| p1_settling_x | at most 20 | uV | 1.1 met | 0.9 met | 1.6 met |
-| settle_main | at most 50 | uV | 7.8 met | 2.8 met | 0.5 met |
-| reset_order | at least 0 | ns | 10439 met | 8757 met | 9294 met |
+| Row | Limit | Unit | typical_hot_low | fast_hot_low |
+| --- | --- | --- | --- | --- |
+| vref_corners | at least 360, at most 440 | mV | 398.97 met | 383.86 met |
+| wakeup | at most 50 | us | 42.51 met | 42.51 met |
+| recovery | at most 1 | mV | 0.279 met | 0.111 met |
+| ready_error | at most 0.5 | % | 0.030 met | 0.000 met |
+| adc_capture | at most 0.25 | % | 0.0160 met | 0.0176 met |
+| p1_settling_a | at most 20 | uV | 0.5 met | 0.9 met |
+| p1_settling_x | at most 20 | uV | 1.0 met | 1.4 met |
+| settle_main | at most 50 | uV | 4.7 met | 0.5 met |
+| reset_order | at least 0 | ns | 8758 met | 9296 met |
 
-Recovery is met at all three under the ADC's load in every permitted frame. At slow_hot two rows
-are missed, and both stand in signoff/pending. The hold end of frame 1, the last one with boost,
-sits 2.4 mV above the settled value (406.785 against 404.377 mV), just outside the 0.5 % band, so
-Vref enters the band for good only at the hold end of frame 2, 59.5 us after enable. Core node A
-still moves by 28.3 uV over the last 100 ns of the sample in frame 3. vref_typical is printed as
-missed at fast_hot_low only because `--corner` judges that tt row there too.
+Every row is met at both. vref_typical is printed as missed at fast_hot_low only because
+`--corner` judges that tt row there too.
 
 ### Device families apart
 
@@ -331,30 +328,29 @@ passives and 1.2 V, and runs tb/bias.spice, tb/ota.spice and the main testbench 
 kernel at 0 and 70 C, for the four one-family skews and the two with both families at opposite
 corners. It judges every row that the main testbench prints and ota_gm for the one-family skews,
 and only prints the opposite ones. The table below is its build/skews/table.md from one run on the
-tree of commit 3283d6a. The bias runs were repeated after the script was made to drop
-tb/bias.spice's own model lines, which had held them at tt. CI does not run it.
+tree of commit 5dc9d1a. CI does not run it.
 
 | Skew | Temp (C) | main.vref_mv | main.wake_us | main.recovery_mv | main.ready_error_pct | main.adc_capture_error_pct | main.settle_a_uv | main.settle_x_uv | main.vref_step_uv | main.reset_delay_ns | ota.gm_ratio | bias.ibias_na | bias.startup_us | bias.ota_unit_na | ota.pm_deg | ota.gain_vref_db |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| LV ss, HV tt | 0 | 398.1 | 40.51 | 0.1584 | 0.03459 | 0.01926 | 0.4 | 3.2 | 1.7 | 7210 | 1.044 | 90.27 | 5.705 | 108.9 | 90.22 | 80.26 |
-| LV ss, HV tt | 70 | 394.9 | 44.51 | 0.188 | 0.1751 | 0.01885 | 519.7 missed | 98.9 missed | 1.7 | 1.125e+04 | 1.073 | 46.27 | 8.289 | 137.1 | 90.16 | 74.46 |
-| LV ff, HV tt | 0 | 389 | 38.51 | 0.1811 | 0.01265 | 0.02435 | 0.8 | 1.7 | 2.3 | 5015 | 0.9763 | 236.3 | 2.736 | 114.9 | 90.06 | 77.32 |
-| LV ff, HV tt | 70 | 389.1 | 41.51 | 0.1554 | 0.005037 | 0.0202 | 0.8 | 2.2 | 2.9 | 7829 | 1.041 | 135.3 | 1.101 | 149.6 | 89.87 | 66.69 |
-| LV tt, HV ss | 0 | 405.3 | 39.51 | 0.1885 | 0.02013 | 0.02099 | 0.4 | 0.2 | 1.7 | 5921 | 0.9801 | 199 | 3.718 | 112.2 | 90.12 | 78.23 |
-| LV tt, HV ss | 70 | 405 | 41.51 | 0.1758 | 0.004346 | 0.01948 | 0.5 | 0.9 | 2.5 | 7848 | 1.021 | 112.2 | 4.669 | 141.5 | 90.05 | 71.74 |
-| LV tt, HV ff | 0 | 391.6 | 39.51 | 0.1927 | 0.02079 | 0.02131 | 0.4 | 0.8 | 2.4 | 6251 | 0.9809 | 113.2 | 4.699 | 112.3 | 90.12 | 78.24 |
-| LV tt, HV ff | 70 | 389.5 | 45.51 | 0.205 | 0.02847 | 0.0203 | 38.4 missed | 3.7 | 2.2 | 1.244e+04 | 1.023 | 60.04 | 5.813 | 141.8 | 90.05 | 71.75 |
-| LV ss, HV ff | 0 | 389.9 | 42.51 | 0.1724 | 0.0318 | 0.0196 | 15.5 | 1.7 | 1.9 | 8610 | 1.045 | 59.57 | 6.98 | 108.9 | 90.22 | 80.26 |
-| LV ss, HV ff | 70 | 324.9 | 83.51 | 0.2102 | 4.105 | 0.02431 | 6625 | 394 | 1.8 | 1.772e+04 | 1.073 | 28.16 | 9.214 | 137.2 | 90.16 | 74.46 |
-| LV ff, HV ss | 0 | 395 | 38.51 | 0.1825 | 0.01322 | 0.02427 | 0.9 | 2 | 2.3 | 5230 | 0.9756 | 290 | 2.498 | 114.9 | 90.06 | 77.32 |
-| LV ff, HV ss | 70 | 394.9 | 40.51 | 0.1537 | 0.005697 | 0.01995 | 0.9 | 2.5 | 0.1 | 7113 | 1.039 | 168.8 | 1.371 | 149.3 | 89.87 | 66.68 |
+| LV ss, HV tt | 0 | 398.7 | 40.51 | 0.2164 | 0.05777 | 0.01919 | 0.4 | 2.9 | 2.6 | 7216 | 1.044 | 90.27 | 5.705 | 108.9 | 90.22 | 80.26 |
+| LV ss, HV tt | 70 | 396 | 44.51 | 0.2378 | 0.1935 | 0.01877 | 521.6 missed | 99 missed | 3.3 | 1.125e+04 | 1.073 | 46.27 | 8.289 | 137.1 | 90.16 | 74.5 |
+| LV ff, HV tt | 0 | 389.4 | 22.51 | 0.2521 | 0.04435 | 0.02427 | 0.8 | 1.5 | 4.2 | 5018 | 0.9762 | 236.3 | 2.736 | 114.9 | 90.06 | 77.36 |
+| LV ff, HV tt | 70 | 389.8 | 25.51 | 0.2162 | 0.01603 | 0.02012 | 0.9 | 1.9 | 5.1 | 7830 | 1.041 | 135.3 | 1.101 | 149.6 | 89.87 | 66.73 |
+| LV tt, HV ss | 0 | 405.7 | 39.51 | 0.2612 | 0.04577 | 0.02093 | 0.4 | 0.3 | 4.5 | 5921 | 0.9801 | 199 | 3.718 | 112.2 | 90.12 | 78.24 |
+| LV tt, HV ss | 70 | 405.8 | 41.51 | 0.2408 | 0.03418 | 0.0194 | 0.5 | 0.7 | 3.2 | 7848 | 1.021 | 112.2 | 4.669 | 141.5 | 90.05 | 71.78 |
+| LV tt, HV ff | 0 | 392.2 | 39.51 | 0.2623 | 0.05383 | 0.02124 | 0.4 | 0.7 | 5.9 | 6250 | 0.9809 | 113.2 | 4.699 | 112.3 | 90.12 | 78.25 |
+| LV tt, HV ff | 70 | 390.7 | 45.51 | 0.2667 | 0.01469 | 0.02021 | 38.4 missed | 3.7 | 4 | 1.244e+04 | 1.023 | 60.04 | 5.813 | 141.8 | 90.05 | 71.79 |
+| LV ss, HV ff | 0 | 390.6 | 26.51 | 0.2301 | 0.05653 | 0.01954 | 15.6 | 1.4 | 3.3 | 8613 | 1.045 | 59.57 | 6.98 | 108.9 | 90.22 | 80.27 |
+| LV ss, HV ff | 70 | 325.8 | 83.51 | 0.1259 | 4.124 | 0.02421 | 6632 | 394.3 | 0.3 | 1.772e+04 | 1.073 | 28.16 | 9.214 | 137.2 | 90.16 | 74.5 |
+| LV ff, HV ss | 0 | 395.4 | 22.51 | 0.2546 | 0.04262 | 0.0242 | 0.9 | 1.8 | 4.2 | 5230 | 0.9755 | 290 | 2.498 | 114.9 | 90.06 | 77.35 |
+| LV ff, HV ss | 70 | 395.5 | 40.51 | 0.215 | 0.01712 | 0.01987 | 0.9 | 2.2 | 2.8 | 7113 | 1.039 | 168.8 | 1.371 | 149.3 | 89.87 | 66.71 |
 
 The OTA's gm stays within 0.98 to 1.07 of its typical value at every skew, because its own bias
-does not follow the unit current. Recovery stays below 0.21 mV and wake-up below 46 us at every
+does not follow the unit current. Recovery stays below 0.27 mV and wake-up below 46 us at every
 one-family skew. Core node A does not settle within the sample where the unit current is lowest at
-70 C: p1_settling_a reads 519.7 uV with LV slow and 38.4 uV with HV fast, and p1_settling_x
-98.9 uV with LV slow, against 20 uV. These misses stand in signoff/pending. With LV slow and HV
-fast at 70 C the unit current falls to 28.2 nA, and Vref (324.9 mV), wake-up (83.5 us) and the
+70 C: p1_settling_a reads 521.6 uV with LV slow and 38.4 uV with HV fast, and p1_settling_x
+99.0 uV with LV slow, against 20 uV. These misses stand in signoff/pending. With LV slow and HV
+fast at 70 C the unit current falls to 28.2 nA, and Vref (325.8 mV), wake-up (83.5 us) and the
 ready error (4.1 %) are far off. That skew is only printed.
 
 ## Planted faults
@@ -366,7 +362,7 @@ and its row must then fail at every corner where it is judged.
 |---|---|---|
 | p2_request_from_p1_set | the phase generator's p2 request reads the p1 request in place of p1 | phase_gap_p1_p2 |
 | bias_stack_of_three | the bias loop's LV stack has three devices in place of four | bias_current_tt |
-| seq_hold_from_cycle_four | the sequencer decodes hold from cycle 4 in place of cycle 3 | sequencer_bench |
+| seq_hold_from_cycle_five | the sequencer decodes hold from cycle 5 in place of cycle 4 | sequencer_bench |
 | array_top_via_missing (signoff/sparo_kernel.toml) | a via of the capacitor array's top plate is left out | lvs |
 
 bias_stack_of_three raises the unit current from 123 to 184 nA at tt (tb/bias.spice), and with it
