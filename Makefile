@@ -2,10 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all rtl gates gates-check test sim-main signoff clean
+# Command benches run python3 from PATH, so the environment comes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all rtl gates gates-check venv test sim-main signoff clean
 
 all: rtl gates
 
@@ -32,8 +37,15 @@ gates-check:
 	$(call synthesise,build/synth/regenerated.spice)
 	cmp spice/sparo_seq_gates.spice build/synth/regenerated.spice
 
+# Python environment for the tests, the model, the benches' scripts and the plots
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest numpy scipy matplotlib
+
 # Unit tests of the project's own measurements
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
 # Main testbench at the typical corner
@@ -55,7 +67,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # Extract the drawn kernel and merge its parallel unit capacitors, for the whole-circuit benches
-extract: layout
+extract: layout venv
 	signoff extract signoff/sparo_kernel.toml sparo_kernel
 	$(PYTHON) layout/merge_units.py build/extracted/sparo_kernel.spice build/extracted/sparo_kernel_merged.spice
 
@@ -93,18 +105,18 @@ records: rtl extract
 	signoff sim signoff/sparo.toml active --corner tt --out build/records/active_tt; true
 
 # Draw the datasheet's plots from the runs of make records
-plots:
+plots: venv
 	$(PYTHON) doc/plots.py build/records doc
 
 .PHONY: spread spectrum
 
 # Draw 100 mismatch samples from the tt model, with the core's mismatch taken from the trim
 # testbench's samples of the last signoff run
-spread:
+spread: venv
 	$(PYTHON) model/spread.py build/records/model_tt/spec/model/tt/model/readings.json build/signoff/sparo/spec/trim doc
 
 # Noise spectrum at Vref from .noise runs of the kernel at tt
-spectrum:
+spectrum: venv
 	$(PYTHON) model/spectrum.py build/records/noise_tt/spec/noise/tt doc
 
 clean:
