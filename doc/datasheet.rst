@@ -47,6 +47,10 @@ Pins
      - out
      - high once Vref has settled after wake-up
 
+Set the codes while en is low, and hold them while en is high. The sequencer does not read the
+codes, so ready stays high through a change made while en is high, and the hold ends that follow
+it have not settled.
+
 Block diagram
 -------------
 

@@ -55,6 +55,10 @@ and the sequencer runs inside ngspice through d_cosim and Icarus.
 | vref | out | hold capacitor, high impedance in power-down |
 | ready | out | high once Vref has settled after wake-up |
 
+Set the codes while en is low, and hold them while en is high. The sequencer does not read the
+codes, so ready stays high through a change made while en is high, and the hold ends that follow
+it have not settled.
+
 The ADC must connect to vref only while the hold loop is open: for 1 us in cycle 15, just after a
 hold end, in every second frame counted from the rising edge of ready. The 1 pF ADC input then
 takes a fixed share (1/31) of the hold charge, and Vref is back within 1 mV at the hold end 31 us
