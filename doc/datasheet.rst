@@ -187,7 +187,7 @@ Mismatch
 The model gives the spread over 100 mismatch samples (``make spread``, model/spread.py, which
 writes doc/mismatch_spread.csv). Each sample draws the core pair's offsets at 0 and 70 C from the
 covariance of the ten fixed-seed transistor samples of the trim testbench in the CI run of commit
-3283d6a, and every unit capacitor from the kit's MIM mismatch (1 % over the square root of its
+da5bc5e, and every unit capacitor from the kit's MIM mismatch (1 % over the square root of its
 area in square micrometres). Each sample is then trimmed from two points at 0 and 70 C, as the trim
 procedure does. Ten samples fix the covariance only roughly, the residual charge and hold share
 are taken from tt for every sample, and the drift after trim is the model's.
@@ -198,13 +198,13 @@ are taken from tt for every sample, and the drift after trim is the model's.
    * - Figure
      - Value
    * - untrimmed Vref at 35 C, mid codes
-     - 400.4 mV mean, 14.4 mV sigma, 369.5 to 432.6 mV
+     - 399.3 mV mean, 12.5 mV sigma, 362.7 to 430.7 mV
    * - least trim margin
-     - 1.68 LSB (none below 0.5 LSB)
+     - 1.72 LSB (none below 0.5 LSB)
    * - trimmed Vref at 35 C
-     - 399.0 to 402.4 mV
+     - 399.0 to 402.2 mV
    * - drift after trim
-     - 29.0 ppm/C mean, 36.4 ppm/C greatest (none above 60)
+     - 27.6 ppm/C mean, 36.5 ppm/C greatest (none above 60)
 
 .. image:: mismatch_spread.png
 
