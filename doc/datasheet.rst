@@ -11,7 +11,7 @@ trimmed capacitor ratios set its temperature coefficient and its value:
 
 The result is held on a 30 pF hold capacitor that the ADC samples. It runs from 1.08 to 1.32 V over
 0 to 70 C, draws about 2.2 uA while it runs and a few nanoamperes in power-down, and wakes in
-about 40 to 47 us.
+about 30 to 44 us.
 
 Pins
 ----
@@ -112,14 +112,14 @@ the hold end 31 us later, before the next connection.
 Power-down and wake-up
 ----------------------
 
-With en low every block is off, vref is left high-impedance and the supply current is 7.3 nA at
-fast_hot. When en rises, the bias block starts itself on any supply ramp and raises bias_ok, and
-the sequencer leaves reset only when en, the logic rail's good signal and bias_ok are all high.
-It runs two boost frames, in which the OTA's current is raised, ends boost with the hold of frame
-1, and raises ready where frame 2 starts. Vref is within 0.5 % of its settled value 40.5 us after
-enable at tt, 43.5 us at slow_cold and slow_hot, and 30.5 us at fast_hot (signoff sim of
-tb/main.spice on the tree of commit bab2901, extracted kernel). You should sample Vref only after
-ready is high.
+With en low every block is off, vref is left high-impedance and the supply current is 7.1 nA at
+fast_hot (CI run of commit f11d3d8). When en rises, the bias block starts itself on any supply ramp
+and raises bias_ok, and the sequencer leaves reset only when en, the logic rail's good signal and
+bias_ok are all high. It runs two boost frames, in which the OTA's current is raised, ends boost
+with the hold of frame 1, and raises ready where frame 2 starts. Vref is within 0.5 % of its settled
+value 40.5 us after enable at tt, 43.5 us at slow_cold and slow_hot, and 30.5 us at fast_hot
+(signoff sim of tb/main.spice on the tree of commit bab2901, extracted kernel). You should sample
+Vref only after ready is high.
 
 .. image:: wakeup.png
 
@@ -140,8 +140,8 @@ loop's share) is taken as the same for every code. C3 is then sized for 400 mV a
 model.codes_from_points does this, and tb/drift.py uses it before reading Vref at five
 temperatures with the new codes. The drift and trim testbenches take their readings from the drawn
 kernel with its bias blocks and phase generator, driven by sources that repeat the sequencer's
-frames. At tt such readings lay 44 to 51 uV above the whole circuit's at the five temperatures of
-the box, with the same codes (CI run of commit 3283d6a).
+frames. At tt such readings lay 36 to 45 uV above the whole circuit's at the five temperatures of
+the box, with the same codes (CI run of commit f11d3d8).
 
 The model fits each corner from block runs at that corner: the core pair over temperature, the
 OTA's DC gain, and the kernel's frames with the hold loop open and closed. It carries the capacitor
@@ -212,7 +212,7 @@ Characteristics
 ---------------
 
 Every figure in the table comes from the values.csv of one CI run, ``.ci/run`` on a fresh clone
-of commit 3283d6a with an empty HOME, made into the table by doc/results_table.py (``--rst``). The
+of commit f11d3d8 with an empty HOME, made into the table by doc/results_table.py (``--rst``). The
 whole-circuit testbenches simulate the extracted kernel with the other blocks as schematics, the
 drift and trim testbenches the extracted kernel with its bias blocks and phase generator, and the
 block testbenches simulate schematics. A blank cell is a corner at which the row is not judged.
@@ -225,40 +225,46 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - Unit
      - tt
      - slow_cold
+     - slow_hot
      - fast_hot
      - Source
    * - vref_typical
      - at least 392, at most 408
      - mV
-     - 399.1
+     - 399.7
+     -
      -
      -
      - extracted kernel, other blocks schematic
    * - vref_corners
      - at least 360, at most 440
      - mV
-     - 399.1
-     - 404.2
-     - 383.2
+     - 399.7
+     - 404.9
+     - 405.6
+     - 383.8
      - extracted kernel, other blocks schematic
    * - wakeup
      - at most 50
      - us
      - 40.51
      - 43.51
-     - 46.51
+     - 43.51
+     - 30.51
      - extracted kernel, other blocks schematic
    * - recovery
      - at most 1
      - mV
-     - 0.1828
-     - 0.3611
-     - 0.0574
+     - 0.2493
+     - 0.4709
+     - 0.4606
+     - 0.0834
      - extracted kernel, other blocks schematic
    * - active_current
      - at most 2.5
      - uA
-     - 2.171
+     - 2.166
+     -
      -
      -
      - extracted kernel, other blocks schematic
@@ -267,75 +273,86 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - nA
      -
      -
-     - 7.333
+     -
+     - 7.056
      - extracted kernel, other blocks schematic
    * - line_regulation
      - at most 1
      - %/V
-     - 0.162
-     - 0.3853
-     - 0.09488
+     - 0.104
+     - 0.2475
+     - 0.1779
+     - 0.1254
      - extracted kernel, other blocks schematic
    * - drift
      - at most 60
      - ppm/C
-     - 33.86
-     - 50.9
-     - 33.72
+     - 21.68
+     - 29.16
+     -
+     - 22
      - extracted kernel with its bias blocks and phase generator, frames from sources
    * - drift_stretch
      - at most 30 (stretch)
      - ppm/C
-     - 33.86
-     - 50.9
-     - 33.72
+     - 21.68
+     - 29.16
+     -
+     - 22
      - extracted kernel with its bias blocks and phase generator, frames from sources
    * - trim_range
      - at least 0.5
      - LSB
-     - 1.496 (worst of 10)
+     - 1.767 (worst of 10)
+     -
      -
      -
      - extracted kernel with its bias blocks and phase generator, frames from sources
    * - model_agreement
      - at most 1.5
      - mV
-     - 0.3344
+     - 0.0641
+     -
      -
      -
      - model against the extracted kernel, other blocks schematic
    * - noise
      - at most 60 (stretch)
      - uVrms
-     - 310
-     - 292.3
-     - 341.9
+     - 310.3
+     - 292.5
+     - 345.8
+     - 342.1
      - extracted kernel, other blocks schematic
    * - ota_phase_margin
      - at least 60
      - deg
      - 90.1
      - 90.74
+     - 90.56
      - 89.76
      - schematic
    * - ota_phase_margin_boost
      - at least 60
      - deg
-     - 89.84
-     - 92.33
-     - 86.99
+     - 89.87
+     - 92.28
+     - 91.47
+     - 86.98
      - schematic
    * - bias_startup
      - at most 10
      - us
      - 4.635
      - 3.174
+     - 7.879
      - 4.574
      - schematic
    * - sequencer_bench
      - at most 0
      -
      - 0
+     -
      -
      -
      - RTL in Icarus
@@ -345,6 +362,7 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - 0
      -
      -
+     -
      - RTL in Icarus
    * - flow_violations
      - at most 0
@@ -352,18 +370,21 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - 0
      -
      -
+     -
      - routed sequencer of the stock flow
    * - flow_setup_slack
      - at least 0
      - ns
-     - 19.64
+     - 19.63
+     -
      -
      -
      - routed sequencer of the stock flow
    * - flow_hold_slack
      - at least 0
      - ns
-     - 0.1031
+     - 0.1041
+     -
      -
      -
      - routed sequencer of the stock flow
@@ -373,68 +394,78 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - 0
      - 0
      - 0
+     - 0
      - configured
    * - ready_error
      - at most 0.5
      - %
-     - 0.01494
-     - 0.04872
-     - 0.02096
+     - 0.04541
+     - 0.06332
+     - 0.0321
+     - 0.007556
      - extracted kernel, other blocks schematic
    * - reset_order
      - at least 0
      - ns
-     - 6542
-     - 9629
-     - 12672
+     - 6540
+     - 9623
+     - 10441
+     - 12676
      - extracted kernel, other blocks schematic
    * - adc_capture
      - at most 0.25
      - %
-     - 0.02073
-     - 0.01441
-     - 0.02733
+     - 0.02065
+     - 0.01434
+     - 0.01377
+     - 0.02722
      - extracted kernel, other blocks schematic
    * - p1_settling_a
      - at most 20
      - uV
+     - 0.4
      - 0.3
-     - 0.3
+     - 28.3
      - 0.8
      - extracted kernel, other blocks schematic
    * - p1_settling_x
      - at most 20
      - uV
      - 0.2
-     - 2.7
-     - 1.5
+     - 2.4
+     - 1.1
+     - 1.3
      - extracted kernel, other blocks schematic
    * - ota_gain_vx
      - at least 60
      - dB
-     - 75.94
+     - 75.95
      - 79.91
-     - 66.57
+     - 74.29
+     - 66.61
      - schematic
    * - ota_gain_vref
      - at least 60
      - dB
-     - 76.09
+     - 76.1
      - 79.88
-     - 67.43
+     - 74.26
+     - 67.46
      - schematic
    * - ota_headroom
      - at least 50
      - mV
      - 155.4
      - 168.9
-     - 117.3
+     - 167.4
+     - 117.4
      - schematic
    * - phase_gap_p1e_p1
      - at least 0
      - ns
      - 14.98
      - 18.15
+     - 22.03
      - 13.87
      - schematic
    * - phase_gap_p1_p2
@@ -442,6 +473,7 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - ns
      - 14.06
      - 17.92
+     - 21.48
      - 12.74
      - schematic
    * - phase_gap_ph_p2
@@ -449,6 +481,7 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - ns
      - 1013
      - 1017
+     - 1020
      - 1012
      - schematic
    * - phase_gap_p2_p1
@@ -456,6 +489,7 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - ns
      - 14.2
      - 18.14
+     - 21.73
      - 12.84
      - schematic
    * - wakeup_early
@@ -463,20 +497,31 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - us
      - 40.04
      - 43.04
-     - 46.04
+     - 44.04
+     - 30.04
+     - extracted kernel, other blocks schematic
+   * - wakeup_slow_hot_nominal
+     - at most 50
+     - us
+     -
+     -
+     - 43.04
+     -
      - extracted kernel, other blocks schematic
    * - powerup_ready_error
      - at most 0.5
      - %
-     - 0.02538
-     - 0.05963
-     - 0.01657
+     - 0.05614
+     - 0.07215
+     - 0.02441
+     - 0.007866
      - extracted kernel, other blocks schematic
    * - ota_bias_startup
      - at most 10
      - us
      - 2.493
      - 3.435
+     - 3.39
      - 2.045
      - schematic
    * - ota_gm
@@ -484,12 +529,14 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      -
      - 0.9981
      - 0.9245
+     - 0.9511
      - 1.178
      - schematic
    * - bias_current_tt
      - at least 110, at most 140
      - nA
      - 123.5
+     -
      -
      -
      - schematic
@@ -499,10 +546,12 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      -
      - 124.5
      -
+     -
      - schematic
    * - bias_current_fast
      - at most 246.8
      - nA
+     -
      -
      -
      - 104
@@ -512,54 +561,62 @@ block testbenches simulate schematics. A blank cell is a corner at which the row
      - mV
      -
      -
+     -
      - 159.1
      - schematic
    * - settle_main
      - at most 50
      - uV
-     - 2.1
-     - 7.4
+     - 4.4
+     - 13.2
+     - 12.5
      - 0.1
      - extracted kernel, other blocks schematic
    * - settle_wake
      - at most 50
      - uV
-     - 3.3
-     - 7
-     - 2
+     - 4.9
+     - 8.5
+     - 12.9
+     - 1.1
      - extracted kernel, other blocks schematic
    * - settle_powerup
      - at most 100
      - uV
+     - 1.7
+     - 3.3
+     - 5.3
      - 1.4
-     - 0.1
-     - 0.7
      - extracted kernel, other blocks schematic
    * - settle_line_low
      - at most 50
      - uV
-     - 11.2
-     - 31.2
-     - 6.5
+     - 23.8
+     - 42.2
+     - 31.7
+     - 1.6
      - extracted kernel, other blocks schematic
    * - settle_line_high
      - at most 50
      - uV
-     - 15.9
-     - 13.4
-     - 2.8
+     - 20.7
+     - 20.1
+     - 40.6
+     - 4.7
      - extracted kernel, other blocks schematic
    * - settle_drift
      - at most 10
      - uV
-     - 4.3
-     - 6.7
-     - 3
+     - 5.5
+     - 7.8
+     -
+     - 4.5
      - extracted kernel with its bias blocks and phase generator, frames from sources
    * - settle_trim
      - at most 10
      - uV
-     - 5.7 (worst of 10)
+     - 6 (worst of 10)
+     -
      -
      -
      - extracted kernel with its bias blocks and phase generator, frames from sources
@@ -577,9 +634,8 @@ in place of the gate-level one the active current would read 2.64 uA, above the 
 Unmet and not run
 -----------------
 
-- noise (stretch): about 310 uVrms against 60 uVrms.
-- drift_stretch (stretch): 33.9, 50.9 and 33.7 ppm/C at tt, slow_cold and fast_hot against
-  30 ppm/C.
+- noise (stretch): 310.3, 292.5, 345.8 and 342.1 uVrms at tt, slow_cold, slow_hot and fast_hot
+  against 60 uVrms (CI run of commit f11d3d8).
 - p1_settling_a at slow_hot: core node A moves 28.3 uV over the last 100 ns of the sample
   against 20 uV. It is met at the other three corners, and stands in signoff/pending.
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone

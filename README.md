@@ -142,7 +142,7 @@ the bias, the OTA's bias and the phase generator, driven by sources that repeat 
 frames, and reads seven hold ends. It takes about a quarter of the time of a whole-circuit point.
 tb/drift.py then reads the kernel at five temperatures with the computed codes, and at tt the
 model testbench reads the whole circuit at the same five temperatures with the same codes. In the
-CI run of commit 3283d6a the kernel points read 44 to 51 uV above the whole circuit there.
+CI run of commit f11d3d8 the kernel points read 36 to 45 uV above the whole circuit there.
 
 `make records` runs the model testbench and the noise estimate at the four corners and the main
 and active testbenches at tt, each through `signoff sim` into build/records/, and `make plots` draws
@@ -185,76 +185,76 @@ fill-coverage errors with them). Density and fill are left to the chip.
 ## Results
 
 Every figure in the first table comes from one run of `signoff run signoff/sparo.toml` inside
-`.ci/run` on a fresh clone of commit 3283d6a with an empty HOME. Its verdict was SIGNOFF PASS, and
-the run took 1638 s of wall time on 8 cores, against the plan's 30 minutes (4502 s for commit
-da74f07). All three planted faults of signoff/sparo.toml were caught. The whole-circuit testbenches
-simulate the drawn kernel from its extracted netlist, with its unit capacitors merged, and the other
-blocks from their schematics. The drift and trim testbenches read the extracted kernel with its bias
-blocks and phase generator, the block testbenches simulate schematics, and model_agreement sets the
-model against the whole circuit. The table is made from that run's values.csv by
-doc/results_table.py. trim_range gives the worst of ten mismatch samples at tt. Rows below
-phase_gap_p2_p1 are this project's own, and a row judged at one corner only shows that corner.
+`.ci/run` on a fresh clone of commit f11d3d8 with an empty HOME. Its verdict was SIGNOFF OPEN: every
+row that gates is met except p1_settling_a at slow_hot, which stands in signoff/pending. The run
+took 2568 s of wall time on 8 cores, against the plan's 30 minutes. All three planted faults of
+signoff/sparo.toml were caught. The whole-circuit testbenches simulate the drawn kernel from its
+extracted netlist, with its unit capacitors merged, and the other blocks from their schematics. The
+drift and trim testbenches read the extracted kernel with its bias blocks and phase generator, the
+block testbenches simulate schematics, and model_agreement sets the model against the whole circuit.
+The table is made from that run's values.csv by doc/results_table.py. trim_range gives the worst of
+ten mismatch samples at tt. Rows below flow_hold_slack are this project's own, and a blank cell is a
+corner at which the row is not judged.
 
-The drift testbench computed codes 4, 4 and 31 at tt, 3, 3 and 28 at slow_cold and 3, 4 and 23 at
-fast_hot. In the run of commit da74f07, on the unmerged netlist, they were 2, 3 and 24 at tt. The
-readings with mid codes at 0 and 70 C went from 397.89 and 398.71 mV there to 398.91 and
-398.19 mV here, so the slope that sets the PTAT code changed sign. The stretch rows noise and
-drift_stretch are missed and stand in signoff/pending.
+The drift testbench computed codes 4, 4 and 32 at tt, 3, 4 and 32 at slow_cold and 3, 4 and 23 at
+fast_hot. The stretch row drift_stretch is met at the three corners of the drift row, with
+29.16 ppm/C at slow_cold against 30. The stretch row noise is missed and stands in signoff/pending.
 
 The kernel is drawn and signed off on its own (signoff/sparo_kernel.toml, SIGNOFF PASS with DRC,
-LVS and its row vx_margin on the extracted netlist: 216.2, 210.4 and 229.0 mV at tt, slow_cold
-and fast_hot in the same run).
+LVS and its row vx_margin on the extracted netlist: 216.2, 210.4, 239.8 and 229.0 mV at tt,
+slow_cold, slow_hot and fast_hot in the same run).
 
-| Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| vref_typical | at least 392, at most 408 | mV | 399.1 |  |  | extracted kernel, other blocks schematic |
-| vref_corners | at least 360, at most 440 | mV | 399.1 | 404.2 | 383.2 | extracted kernel, other blocks schematic |
-| wakeup | at most 50 | us | 40.51 | 43.51 | 46.51 | extracted kernel, other blocks schematic |
-| recovery | at most 1 | mV | 0.1828 | 0.3611 | 0.0574 | extracted kernel, other blocks schematic |
-| active_current | at most 2.5 | uA | 2.171 |  |  | extracted kernel, other blocks schematic |
-| powerdown_current | at most 50 | nA |  |  | 7.333 | extracted kernel, other blocks schematic |
-| line_regulation | at most 1 | %/V | 0.162 | 0.3853 | 0.09488 | extracted kernel, other blocks schematic |
-| drift | at most 60 | ppm/C | 33.86 | 50.9 | 33.72 | extracted kernel with its bias blocks and phase generator, frames from sources |
-| drift_stretch | at most 30 (stretch) | ppm/C | 33.86 | 50.9 | 33.72 | extracted kernel with its bias blocks and phase generator, frames from sources |
-| trim_range | at least 0.5 | LSB | 1.496 (worst of 10) |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
-| model_agreement | at most 1.5 | mV | 0.3344 |  |  | model against the extracted kernel, other blocks schematic |
-| noise | at most 60 (stretch) | uVrms | 310 | 292.3 | 341.9 | extracted kernel, other blocks schematic |
-| ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 89.76 | schematic |
-| ota_phase_margin_boost | at least 60 | deg | 89.84 | 92.33 | 86.99 | schematic |
-| bias_startup | at most 10 | us | 4.635 | 3.174 | 4.574 | schematic |
-| sequencer_bench | at most 0 |  | 0 |  |  | RTL in Icarus |
-| sequencer_unknown | at most 0 |  | 0 |  |  | RTL in Icarus |
-| flow_violations | at most 0 |  | 0 |  |  | routed sequencer of the stock flow |
-| flow_setup_slack | at least 0 | ns | 19.64 |  |  | routed sequencer of the stock flow |
-| flow_hold_slack | at least 0 | ns | 0.1031 |  |  | routed sequencer of the stock flow |
-| cosim_order | at most 0 |  | 0 | 0 | 0 | configured |
-| ready_error | at most 0.5 | % | 0.01494 | 0.04872 | 0.02096 | extracted kernel, other blocks schematic |
-| reset_order | at least 0 | ns | 6542 | 9629 | 12672 | extracted kernel, other blocks schematic |
-| adc_capture | at most 0.25 | % | 0.02073 | 0.01441 | 0.02733 | extracted kernel, other blocks schematic |
-| p1_settling_a | at most 20 | uV | 0.3 | 0.3 | 0.8 | extracted kernel, other blocks schematic |
-| p1_settling_x | at most 20 | uV | 0.2 | 2.7 | 1.5 | extracted kernel, other blocks schematic |
-| ota_gain_vx | at least 60 | dB | 75.94 | 79.91 | 66.57 | schematic |
-| ota_gain_vref | at least 60 | dB | 76.09 | 79.88 | 67.43 | schematic |
-| ota_headroom | at least 50 | mV | 155.4 | 168.9 | 117.3 | schematic |
-| phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 13.87 | schematic |
-| phase_gap_p1_p2 | at least 0 | ns | 14.06 | 17.92 | 12.74 | schematic |
-| phase_gap_ph_p2 | at least 0 | ns | 1013 | 1017 | 1012 | schematic |
-| phase_gap_p2_p1 | at least 0 | ns | 14.2 | 18.14 | 12.84 | schematic |
-| wakeup_early | at most 50 | us | 40.04 | 43.04 | 46.04 | extracted kernel, other blocks schematic |
-| powerup_ready_error | at most 0.5 | % | 0.02538 | 0.05963 | 0.01657 | extracted kernel, other blocks schematic |
-| ota_bias_startup | at most 10 | us | 2.493 | 3.435 | 2.045 | schematic |
-| ota_gm | at least 0.8, at most 1.25 |  | 0.9981 | 0.9245 | 1.178 | schematic |
-| bias_current_tt | at least 110, at most 140 | nA | 123.5 |  |  | schematic |
-| bias_current_slow | at least 92.6 | nA |  | 124.5 |  | schematic |
-| bias_current_fast | at most 246.8 | nA |  |  | 104 | schematic |
-| core_vgs_b | at least 148 | mV |  |  | 159.1 | schematic |
-| settle_main | at most 50 | uV | 2.1 | 7.4 | 0.1 | extracted kernel, other blocks schematic |
-| settle_wake | at most 50 | uV | 3.3 | 7 | 2 | extracted kernel, other blocks schematic |
-| settle_powerup | at most 100 | uV | 1.4 | 0.1 | 0.7 | extracted kernel, other blocks schematic |
-| settle_line_low | at most 50 | uV | 11.2 | 31.2 | 6.5 | extracted kernel, other blocks schematic |
-| settle_line_high | at most 50 | uV | 15.9 | 13.4 | 2.8 | extracted kernel, other blocks schematic |
-| settle_drift | at most 10 | uV | 4.3 | 6.7 | 3 | extracted kernel with its bias blocks and phase generator, frames from sources |
-| settle_trim | at most 10 | uV | 5.7 (worst of 10) |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
+| Row | Limit | Unit | tt | slow_cold | slow_hot | fast_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| vref_typical | at least 392, at most 408 | mV | 399.7 |  |  |  | extracted kernel, other blocks schematic |
+| vref_corners | at least 360, at most 440 | mV | 399.7 | 404.9 | 405.6 | 383.8 | extracted kernel, other blocks schematic |
+| wakeup | at most 50 | us | 40.51 | 43.51 | 43.51 | 30.51 | extracted kernel, other blocks schematic |
+| recovery | at most 1 | mV | 0.2493 | 0.4709 | 0.4606 | 0.0834 | extracted kernel, other blocks schematic |
+| active_current | at most 2.5 | uA | 2.166 |  |  |  | extracted kernel, other blocks schematic |
+| powerdown_current | at most 50 | nA |  |  |  | 7.056 | extracted kernel, other blocks schematic |
+| line_regulation | at most 1 | %/V | 0.104 | 0.2475 | 0.1779 | 0.1254 | extracted kernel, other blocks schematic |
+| drift | at most 60 | ppm/C | 21.68 | 29.16 |  | 22 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| drift_stretch | at most 30 (stretch) | ppm/C | 21.68 | 29.16 |  | 22 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| trim_range | at least 0.5 | LSB | 1.767 (worst of 10) |  |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
+| model_agreement | at most 1.5 | mV | 0.0641 |  |  |  | model against the extracted kernel, other blocks schematic |
+| noise | at most 60 (stretch) | uVrms | 310.3 | 292.5 | 345.8 | 342.1 | extracted kernel, other blocks schematic |
+| ota_phase_margin | at least 60 | deg | 90.1 | 90.74 | 90.56 | 89.76 | schematic |
+| ota_phase_margin_boost | at least 60 | deg | 89.87 | 92.28 | 91.47 | 86.98 | schematic |
+| bias_startup | at most 10 | us | 4.635 | 3.174 | 7.879 | 4.574 | schematic |
+| sequencer_bench | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| sequencer_unknown | at most 0 |  | 0 |  |  |  | RTL in Icarus |
+| flow_violations | at most 0 |  | 0 |  |  |  | routed sequencer of the stock flow |
+| flow_setup_slack | at least 0 | ns | 19.63 |  |  |  | routed sequencer of the stock flow |
+| flow_hold_slack | at least 0 | ns | 0.1041 |  |  |  | routed sequencer of the stock flow |
+| cosim_order | at most 0 |  | 0 | 0 | 0 | 0 | configured |
+| ready_error | at most 0.5 | % | 0.04541 | 0.06332 | 0.0321 | 0.007556 | extracted kernel, other blocks schematic |
+| reset_order | at least 0 | ns | 6540 | 9623 | 10441 | 12676 | extracted kernel, other blocks schematic |
+| adc_capture | at most 0.25 | % | 0.02065 | 0.01434 | 0.01377 | 0.02722 | extracted kernel, other blocks schematic |
+| p1_settling_a | at most 20 | uV | 0.4 | 0.3 | 28.3 | 0.8 | extracted kernel, other blocks schematic |
+| p1_settling_x | at most 20 | uV | 0.2 | 2.4 | 1.1 | 1.3 | extracted kernel, other blocks schematic |
+| ota_gain_vx | at least 60 | dB | 75.95 | 79.91 | 74.29 | 66.61 | schematic |
+| ota_gain_vref | at least 60 | dB | 76.1 | 79.88 | 74.26 | 67.46 | schematic |
+| ota_headroom | at least 50 | mV | 155.4 | 168.9 | 167.4 | 117.4 | schematic |
+| phase_gap_p1e_p1 | at least 0 | ns | 14.98 | 18.15 | 22.03 | 13.87 | schematic |
+| phase_gap_p1_p2 | at least 0 | ns | 14.06 | 17.92 | 21.48 | 12.74 | schematic |
+| phase_gap_ph_p2 | at least 0 | ns | 1013 | 1017 | 1020 | 1012 | schematic |
+| phase_gap_p2_p1 | at least 0 | ns | 14.2 | 18.14 | 21.73 | 12.84 | schematic |
+| wakeup_early | at most 50 | us | 40.04 | 43.04 | 44.04 | 30.04 | extracted kernel, other blocks schematic |
+| wakeup_slow_hot_nominal | at most 50 | us |  |  | 43.04 |  | extracted kernel, other blocks schematic |
+| powerup_ready_error | at most 0.5 | % | 0.05614 | 0.07215 | 0.02441 | 0.007866 | extracted kernel, other blocks schematic |
+| ota_bias_startup | at most 10 | us | 2.493 | 3.435 | 3.39 | 2.045 | schematic |
+| ota_gm | at least 0.8, at most 1.25 |  | 0.9981 | 0.9245 | 0.9511 | 1.178 | schematic |
+| bias_current_tt | at least 110, at most 140 | nA | 123.5 |  |  |  | schematic |
+| bias_current_slow | at least 92.6 | nA |  | 124.5 |  |  | schematic |
+| bias_current_fast | at most 246.8 | nA |  |  |  | 104 | schematic |
+| core_vgs_b | at least 148 | mV |  |  |  | 159.1 | schematic |
+| settle_main | at most 50 | uV | 4.4 | 13.2 | 12.5 | 0.1 | extracted kernel, other blocks schematic |
+| settle_wake | at most 50 | uV | 4.9 | 8.5 | 12.9 | 1.1 | extracted kernel, other blocks schematic |
+| settle_powerup | at most 100 | uV | 1.7 | 3.3 | 5.3 | 1.4 | extracted kernel, other blocks schematic |
+| settle_line_low | at most 50 | uV | 23.8 | 42.2 | 31.7 | 1.6 | extracted kernel, other blocks schematic |
+| settle_line_high | at most 50 | uV | 20.7 | 20.1 | 40.6 | 4.7 | extracted kernel, other blocks schematic |
+| settle_drift | at most 10 | uV | 5.5 | 7.8 |  | 4.5 | extracted kernel with its bias blocks and phase generator, frames from sources |
+| settle_trim | at most 10 | uV | 6 (worst of 10) |  |  |  | extracted kernel with its bias blocks and phase generator, frames from sources |
 
 ## Crossing corners
 
