@@ -94,7 +94,7 @@ def main():
         name = row["name"]
         cells = []
         for corner in CORNERS:
-            values = figures.get((name, corner)) if corner in row.get("corners", CORNERS) else None
+            values = figures.get((name, corner))
             if not values:
                 cells.append("")
                 continue
