@@ -10,8 +10,8 @@ trimmed capacitor ratios set its temperature coefficient and its value:
    V_{ref} = \frac{C_1}{C_3}(V_{GS,A} - V_{GS,B}) + \frac{C_2}{C_3} V_{GS,A}
 
 The result is held on a 30 pF hold capacitor that the ADC samples. It runs from 1.08 to 1.32 V over
-0 to 70 C, draws about 2.2 uA while it runs and a few nanoamperes in power-down, and wakes in
-about 30 to 44 us.
+0 to 70 C, draws about 2.2 uA while it runs and a few nanoamperes in power-down, and wakes in about
+30 to 44 us (CI run of commit f11d3d8, extracted kernel, other blocks schematic).
 
 Pins
 ----
@@ -113,13 +113,13 @@ Power-down and wake-up
 ----------------------
 
 With en low every block is off, vref is left high-impedance and the supply current is 7.1 nA at
-fast_hot (CI run of commit f11d3d8). When en rises, the bias block starts itself on any supply ramp
-and raises bias_ok, and the sequencer leaves reset only when en, the logic rail's good signal and
-bias_ok are all high. It runs two boost frames, in which the OTA's current is raised, ends boost
-with the hold of frame 1, and raises ready where frame 2 starts. Vref is within 0.5 % of its settled
-value 40.5 us after enable at tt, 43.5 us at slow_cold and slow_hot, and 30.5 us at fast_hot
-(signoff sim of tb/main.spice on the tree of commit bab2901, extracted kernel). You should sample
-Vref only after ready is high.
+fast_hot (CI run of commit f11d3d8, extracted kernel, other blocks schematic). When en rises, the
+bias block starts itself on any supply ramp and raises bias_ok, and the sequencer leaves reset only
+when en, the logic rail's good signal and bias_ok are all high. It runs two boost frames, in which
+the OTA's current is raised, ends boost with the hold of frame 1, and raises ready where frame 2
+starts. Vref is within 0.5 % of its settled value 40.5 us after enable at tt, 43.5 us at slow_cold
+and slow_hot, and 30.5 us at fast_hot (signoff sim of tb/main.spice on the tree of commit bab2901,
+extracted kernel). You should sample Vref only after ready is high.
 
 .. image:: wakeup.png
 
@@ -635,7 +635,7 @@ Unmet and not run
 -----------------
 
 - noise (stretch): 310.3, 292.5, 345.8 and 342.1 uVrms at tt, slow_cold, slow_hot and fast_hot
-  against 60 uVrms (CI run of commit f11d3d8).
+  against 60 uVrms (CI run of commit f11d3d8, extracted kernel, other blocks schematic).
 - p1_settling_a at slow_hot: core node A moves 28.3 uV over the last 100 ns of the sample
   against 20 uV. It is met at the other three corners, and stands in signoff/pending.
 - The flow's DRC is the kit's deck without its density rules, which the sequencer's block alone
